@@ -1,0 +1,1 @@
+"""DIBAS project helpers."""
