@@ -1,10 +1,18 @@
 # npn13G2 from the kit's KLayout PCell (Magic's generator draws NBL the deck refuses).
-import os, sys, klayout.db as db
-sys.path.insert(0, os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python"))
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+# Runs under $PYTHON_EXE or klayout -zz -r: the kit's autorun macro is replaced by these paths.
+import os, sys
+import klayout.db as db
+_kl = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [_kl, os.path.join(_kl, "pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: F401,E402  registers SG13_dev (needs cni from the api path)
+
 nx = sys.argv[1] if len(sys.argv) > 1 else "4"
-ly = db.Layout(); ly.technology_name = "sg13g2"
+ly = db.Layout()
+ly.technology_name = "sg13g2"
 pc = ly.create_cell("npn13G2", "SG13_dev", {"Nx": nx})
-top = ly.create_cell("npn"); top.insert(db.CellInstArray(pc.cell_index(), db.Trans()))
+assert pc is not None, "SG13_dev npn13G2 not found"
+top = ly.create_cell("npn")
+top.insert(db.CellInstArray(pc.cell_index(), db.Trans()))
 top.flatten(True)
+os.makedirs("build/gds/devices", exist_ok=True)
 ly.write("build/gds/devices/npn.gds")
