@@ -9,7 +9,7 @@ netlists:
 	$(MAKE) -C xschem netlists
 
 gds:
-	$(MAKE) -C layout gds
+	$(MAKE) -f layout/Makefile gds PY=$(PYTHON)
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
 signoff: netlists gds

@@ -1,0 +1,49 @@
+# DIBAS
+
+DIBAS sizes receiver front-ends on IHP SG13G2 from characterised devices: npn13G2 by current
+density, sg13_lv_nmos by gm/ID, ngspice at -40/27/125 C and 1.08/1.2/1.32 V per process
+corner, and inductors from its own lumped model with a stated Q.
+
+Its first design, `frontend_diff`, ports the differential 24 GHz front-end of *Two 24 GHz
+Receiver Front-ends in 130-nm CMOS using SOP Technology* (Section II): common-base cascode
+input stage with capacitive cross-coupling, cascode second stage, passive double-balanced
+sg13_lv_nmos mixer and open-drain IF buffers. The specification is the locked
+`signoff/frontend_diff.limits.toml`; what is not met or not built yet is listed in
+`signoff/pending`.
+
+Built so far: the input stage (`input_stage`): xschem schematic, layout from Magic's
+generators and the kit's npn13G2 PCell placed with klayout.db, and its operating-point bench.
+
+## Set-up and use on a fresh machine
+
+Main job (netlists, layout, sign-off of what exists):
+
+    PYTHON_EXE=${PYTHON_EXE} bash -c '$PYTHON_EXE -m venv --system-site-packages .venv && .venv/bin/pip install -e ".[test]" && make'
+
+Tests:
+
+    bash .ci/run
+
+`.ci/run` makes the venv, runs `pytest`, builds netlists and GDS, runs
+`signoff run signoff/frontend_diff.toml` and prints `signoff/pending`.
+
+## Tools
+
+- `signoff` (on the machine's PATH) is the project's sign-off; the project needs it. Its last
+  line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
+  that failed is on the pending list.
+- ngspice 45, xschem, Magic and KLayout (its Python module in `$PYTHON_EXE`), with the
+  ihp-sg13g2 kit under `$PDK_ROOT`.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `xschem/` | schematics and symbols; `make netlists` writes `cells/` |
+| `cells/` | SPICE netlists that LVS and the benches use (written by xschem) |
+| `sizing/` | device sizes that the layout scripts read |
+| `layout/` | Magic Tcl (devices) and klayout.db scripts (placement, wiring); `make gds` |
+| `benches/` | ngspice decks that signoff runs at every corner |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `dibas/` | the Python package |
+| `docs/` | design notes and the review table |
