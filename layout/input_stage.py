@@ -112,6 +112,7 @@ def main():
     rt = yr + hr - 0.37  # rppd pin centre
     box(M1, -7.0, 1.02, -6.6, rt + 0.145)
     box(M1, -7.0, rt - 0.145, -1.27, rt + 0.145)
+    box(M2, -1.68, rt - 0.3, -1.32, rt + 0.185)  # lone rppd Via1 pad falls under M2.d area
     # VB: bottoms of R1 and R2 joined on Metal2
     rb = yr - hr + 0.37
     box(M2, -1.68, rb - 0.185, 0.0, rb + 0.185)
