@@ -42,11 +42,21 @@ V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 EXTB = (111, 0)
 
 
-def main():
+def load_sizes(path):
+    """Read and check the sizing file; a missing or unreadable file stops with its name."""
     import tomllib
+    try:
+        with open(path, "rb") as f:
+            return check_sizes(tomllib.load(f))
+    except FileNotFoundError:
+        raise SystemExit(f"sizing: {path} not found")
+    except tomllib.TOMLDecodeError as e:
+        raise SystemExit(f"sizing: {path} is not valid TOML: {e}")
+
+
+def main():
     import klayout.db as db
-    with open("sizing/input_stage.toml", "rb") as f:
-        check_sizes(tomllib.load(f))
+    load_sizes("sizing/input_stage.toml")
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("input_stage")

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
-from input_stage import check_sizes  # noqa: E402
+from input_stage import check_sizes, load_sizes  # noqa: E402
 
 
 def sizes():
@@ -56,6 +56,13 @@ def test_garbled_value_refused(value):
         check_sizes(s)
 
 
-def test_garbled_toml_refused():
-    with pytest.raises(tomllib.TOMLDecodeError):
-        tomllib.loads("nx = = 4")
+def test_garbled_file_refused(tmp_path):
+    bad = tmp_path / "sizes.toml"
+    bad.write_text("nx = = 4\n")
+    with pytest.raises(SystemExit, match="not valid TOML"):
+        load_sizes(bad)
+
+
+def test_missing_file_refused(tmp_path):
+    with pytest.raises(SystemExit, match="not found"):
+        load_sizes(tmp_path / "none.toml")
