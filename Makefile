@@ -5,15 +5,21 @@ export PDK ?= ihp-sg13g2
 .PHONY: all netlists gds signoff test
 all: signoff
 
+# The venv takes klayout from the kit's Python ($PYTHON_EXE) through its system packages.
+.venv/bin/python: pyproject.toml
+	$${PYTHON_EXE:?PYTHON_EXE must name the Python that has klayout} -m venv --system-site-packages .venv
+	.venv/bin/python -m pip install -q -e ".[test]"
+	touch $@
+
 netlists:
 	$(MAKE) -C xschem netlists
 
-gds:
+gds: .venv/bin/python
 	$(MAKE) -f layout/Makefile gds PY=$(PYTHON)
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
 signoff: netlists gds
 	signoff run signoff/frontend_diff.toml
 
-test:
+test: .venv/bin/python
 	$(PYTHON) -m pytest -q

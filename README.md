@@ -16,16 +16,17 @@ generators and the kit's npn13G2 PCell placed with klayout.db, and its operating
 
 ## Set-up and use on a fresh machine
 
-Main job (netlists, layout, sign-off of what exists):
+Main job (makes the venv, netlists, layout, and signs off what exists):
 
-    PYTHON_EXE=${PYTHON_EXE} bash -c '$PYTHON_EXE -m venv --system-site-packages .venv && .venv/bin/pip install -e ".[test]" && make'
+    make
 
-Tests:
+Tests (makes the venv from `$PYTHON_EXE`, which has klayout, then runs pytest):
 
-    bash .ci/run
+    make test
 
-`.ci/run` makes the venv, runs `pytest`, builds netlists and GDS, runs
-`signoff run signoff/frontend_diff.toml` and prints `signoff/pending`.
+`.ci/run` runs `make test`, builds netlists and GDS, runs
+`signoff run signoff/frontend_diff.toml` and prints `signoff/pending`; it passes on
+SIGNOFF PASS or OPEN and fails otherwise.
 
 ## Tools
 
