@@ -12,7 +12,7 @@ import pytest
 from dibas.measure import vce_min
 
 ROOT = Path(__file__).resolve().parents[1]
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ.get("PDK_ROOT", "")  # empty: the .spiceinit check below fails with its path
 NGSPICE_DIR = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODELS_TT = """.lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
