@@ -6,7 +6,8 @@ export PDK ?= ihp-sg13g2
 all: signoff
 
 # The venv takes klayout from the kit's Python ($PYTHON_EXE) through its system packages.
-.venv/bin/python: pyproject.toml
+# The stamp is a file of its own: touching .venv/bin/python would touch the link's target.
+.venv/stamp: pyproject.toml
 	$${PYTHON_EXE:?PYTHON_EXE must name the Python that has klayout} -m venv --system-site-packages .venv
 	.venv/bin/python -m pip install -q -e ".[test]"
 	touch $@
@@ -14,12 +15,12 @@ all: signoff
 netlists:
 	$(MAKE) -C xschem netlists
 
-gds: .venv/bin/python
+gds: .venv/stamp
 	$(MAKE) -f layout/Makefile gds PY=$(PYTHON)
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
 signoff: netlists gds
 	signoff run signoff/frontend_diff.toml
 
-test: .venv/bin/python
+test: .venv/stamp
 	$(PYTHON) -m pytest -q
