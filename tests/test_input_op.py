@@ -62,7 +62,7 @@ def _ngspice(tmp_path, deck):
 
 def _bench_tt(tmp_path):
     bench = (ROOT / "benches" / "input_op.sp").read_text().splitlines()
-    cell = (ROOT / "cells" / "input_stage.spice.contract").read_text()
+    cell = (ROOT / "cells" / "input_stage.spice").read_text()
     # Same order as signoff: title, models/.temp/.param, cell, then the bench body.
     deck = bench[0] + "\n" + MODELS_TT + cell + "\n" + "\n".join(bench[1:]) + "\n"
     d = tmp_path / "bench"
