@@ -12,8 +12,8 @@ all: signoff
 	.venv/bin/python -m pip install -q -e ".[test]"
 	touch $@
 
-netlists:
-	$(MAKE) -C xschem netlists
+netlists: .venv/stamp
+	$(MAKE) -f xschem/Makefile netlists PY=$(PYTHON)
 
 gds: .venv/stamp
 	$(MAKE) -f layout/Makefile gds PY=$(PYTHON)

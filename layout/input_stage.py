@@ -1,57 +1,14 @@
 """Assemble input_stage from build/gds/devices/*.gds into build/gds/input_stage.gds.
 P side at x < 0; the N side is its mirror about x = 0. Only the BP/BN cross-over is drawn once."""
-import math
 import os
 import sys
 
-KEYS = ("nx", "cap_w_um", "cap_l_um", "res_w_um", "res_l_um", "nmos_w_um", "nmos_l_um", "nmos_ng")
-
-
-def check_sizes(s):
-    """Refuse (SystemExit) sizes the kit's devices cannot take, missing keys, non-numbers."""
-    for k in KEYS:
-        if k not in s:
-            raise SystemExit(f"sizing: missing key '{k}'")
-        v = s[k]
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
-            raise SystemExit(f"sizing: '{k}' = {v!r} is not a number")
-    for k in ("nx", "nmos_ng"):
-        if s[k] != int(s[k]):
-            raise SystemExit(f"sizing: '{k}' = {s[k]} must be a whole number")
-    if not 1 <= s["nx"] <= 10:
-        raise SystemExit(f"sizing: npn13G2 Nx = {s['nx']} outside 1..10")
-    for k in ("cap_w_um", "cap_l_um"):
-        if not 1.0 <= s[k] <= 100.0:
-            raise SystemExit(f"sizing: cap_cmim side {k} = {s[k]} um outside 1..100 um")
-    if s["res_w_um"] < 0.5:
-        raise SystemExit(f"sizing: rppd w = {s['res_w_um']} um below 0.5 um")
-    if s["res_l_um"] <= 0:
-        raise SystemExit(f"sizing: rppd l = {s['res_l_um']} um must be positive")
-    if s["nmos_l_um"] < 0.13:
-        raise SystemExit(f"sizing: nmos l = {s['nmos_l_um']} um below 0.13 um")
-    if s["nmos_ng"] < 1:
-        raise SystemExit(f"sizing: nmos ng = {s['nmos_ng']} must be at least 1")
-    if s["nmos_w_um"] / s["nmos_ng"] < 0.15:
-        raise SystemExit(f"sizing: nmos w per finger = {s['nmos_w_um'] / s['nmos_ng']:.3f} um below 0.15 um")
-    return s
-
+from dibas.sizing import load_sizes
 
 # GDS layer numbers (kit's sg13g2.lyp)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 EXTB = (111, 0)
-
-
-def load_sizes(path):
-    """Read and check the sizing file; a missing or unreadable file stops with its name."""
-    import tomllib
-    try:
-        with open(path, "rb") as f:
-            return check_sizes(tomllib.load(f))
-    except FileNotFoundError:
-        raise SystemExit(f"sizing: {path} not found")
-    except tomllib.TOMLDecodeError as e:
-        raise SystemExit(f"sizing: {path} is not valid TOML: {e}")
 
 
 def main():

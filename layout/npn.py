@@ -6,10 +6,8 @@ _kl = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [_kl, os.path.join(_kl, "pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: F401,E402  registers SG13_dev (needs cni from the api path)
 
-# Nx comes from the sizing file that input_stage.py checks, not a copy of its own.
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from input_stage import load_sizes  # noqa: E402
-nx = str(int(load_sizes("sizing/input_stage.toml")["nx"]))
+from dibas.sizing import load_sizes  # noqa: E402
+nx = str(int(load_sizes("sizing/input_stage.toml")["nx_p"]))
 ly = db.Layout()
 ly.technology_name = "sg13g2"
 pc = ly.create_cell("npn13G2", "SG13_dev", {"Nx": nx})
