@@ -1,4 +1,4 @@
-input_stage operating point: VCE headroom, cascode VGS and bias current
+input_stage operating point: VCE and VBC headroom, cascode VGS and bias current
 * signoff prepends models, .temp and .param vdd; this deck holds ideal bench elements only.
 
 Xdut ep en op on vb vg 0 input_stage
@@ -33,10 +33,15 @@ run
 let vce_p = v(xdut.cp) - v(ep)
 let vce_n = v(xdut.cn) - v(en)
 let vce = min(vce_p, vce_n)
+* base-collector voltage: above 0 V the collector junction is forward-biased (saturation)
+let vbc_p = v(xdut.bp) - v(xdut.cp)
+let vbc_n = v(xdut.bn) - v(xdut.cn)
+let vbc = max(vbc_p, vbc_n)
 let vgs = min(v(vg) - v(xdut.cp), v(vg) - v(xdut.cn))
 let vds = min(v(op) - v(xdut.cp), v(on) - v(xdut.cn))
 let ic = 1000 * (i(vip) + i(vin)) / 2
 echo "vce_min_v = $&vce"
+echo "vbc_max_v = $&vbc"
 echo "vgs_min_v = $&vgs"
 echo "vds_min_v = $&vds"
 echo "ic_ma = $&ic"

@@ -44,6 +44,8 @@ def apply_text(text, sizes):
     for m in _INSTANCE.finditer(text):
         end = _block_end(text, m.end())
         block = text[m.end():end]
+        if re.search(r"\n[A-Za-z] \{", block):  # ran into the next record: brace missing
+            raise SizingError(f"apply: an attribute block is not closed: {{{block[:60]}")
         names = [a.group(2) for a in _ATTR.finditer(block) if a.group(1) == "name"]
         if len(names) == 1 and names[0] in todo:
             for attr, key in todo.pop(names[0]).items():

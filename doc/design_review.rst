@@ -1,0 +1,254 @@
+Findings DR1 to DR21
+====================
+
+One row for each finding DR1 to DR21 raised against the design of ``frontend_diff``: the
+case in which the design fails, its severity by what it would cost the specification (high:
+a binding row is missed or passes falsely; medium: a test, a fault or the CI limit is
+weakened; low: neither), the fix or the reason for none, and the test or run that covers
+it. "Not built yet: step N" names the step of the order of work that builds the cover:
+2 device characterisation, 3 inductor model, spirals and ``check-spirals``, 4 sizing,
+prediction, schematics and benches, 5 whole layout, extraction and faults, 6 views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 7 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - cover
+   * - DR1
+     - A bias current set by an rppd resistor from VDD into a diode-connected HBT runs at
+       0.51 times its tt value at slow_cold and 1.66 times at fast_hot, so 2 gm Z0 spans
+       0.66 to 1.66, the input stage's S11 rises to -12 dB before any detuning, each gain
+       stage loses about 4 dB at the slow corners, and fast_hot becomes the worst power
+       corner.
+     - high
+     - Constant-gm reference (delta VBE over rppd); DIBAS tabulates reference current,
+       2 gm Z0 and headroom at all 27 conditions; the power budget is set at fast_hot
+       (tt at most 16 mW).
+     - Not built yet: step 2 (tables at the 27 conditions) and step 4 (cell
+       ``bias_reference``). Until then bench ``input_op`` biases the input pair from an
+       ideal PTAT current (0.26 mA x T/300 K).
+   * - DR2
+     - A gate bias taken from a divider on VDD does not follow the NMOS threshold: an IF
+       buffer at 0.58 VDD draws 0.44 mA at slow_cold and 5.04 mA at fast_hot (2.06 mA at
+       tt), which moves conversion gain by -7.6 to +2.5 dB, so no gain split holds gain
+       >= 12 dB at the lowest corner and ICP1dB >= -25 dBm at the highest.
+     - high
+     - Every NMOS gate bias comes from a diode-connected replica fed by a mirrored
+       reference current; DIBAS reports the corner spread of conversion gain and sets the
+       split against both ends.
+     - Not built yet: step 4 (replica biases with the reference, gain split in DIBAS).
+       Bench ``input_op`` holds the cascode gate at an ideal 1.05 V meanwhile.
+   * - DR3
+     - At ss, -40 C and VDS 0.5 V an sg13_lv_nmos cascode biased at VGS 0.58 V reaches an
+       fT of only 12 GHz (48 GHz at 0.80 V), and a 2.5 mA second stage would need about
+       560 um of width at that bias.
+     - high
+     - The cascode keeps fT >= 2 x 24 GHz at every condition; NMOS fT is tabulated against
+       VGS; sizing and prediction carry the cascode node's capacitance and loss.
+     - Bench ``input_op`` prints the cascode ``vgs_min_v`` at the five corners
+       (``signoff run``); ``tests/test_input_op.py::test_bench_vgs_matches_lone_device``.
+       fT against VGS tables: not built yet: step 2.
+   * - DR4
+     - With one input HBT at a quarter of its emitter area the differential input
+       resistance is 2/(gm1 + gm2), about 160 ohm, and an idealised deck still gives Sdd11
+       of -10.8 dB at tt and -17.4 dB at fast_cold, so a one-sided area fault can pass
+       s11; a sizing file with one Nx for both sides cannot express that fault.
+     - medium
+     - Nx is held for each side; two faults, ``hbt_quarter_area`` (one side) and
+       ``hbt_quarter_area_pair`` (both); DIBAS predicts each faulted S11 at each corner
+       before the faults are built; a fault that is not caught stays a listed miss.
+     - ``tests/test_sizing.py::test_size_past_limit_refused`` (one Nx per side, ``nx_p``
+       and ``nx_n`` in ``sizing/input_stage.toml``); the layout draws the two sides at
+       different Nx (second-size run in ``doc/input_stage.md``). The faults themselves:
+       not built yet: step 5.
+   * - DR5
+     - In an idealised voltage-mode ring mixer driving high-impedance buffer gates, an
+       open LOP drops the IF output only from 12.58 mV to 12.35 mV (0.16 dB), so the
+       ``lo_net_open`` fault can pass conversion_gain.
+     - medium
+     - The fault runs at schematic level first and its figure is recorded; a second fault,
+       ``lo_net_open_isolation``, judges the same cut on lo_rf_isolation; a miss stays
+       listed with its figure. The mixer is not changed to catch the fault, because that
+       would weaken the design for the sake of a test.
+     - Not built yet: step 4 (schematic-level run of the cut) and step 5 (both faults).
+   * - DR6
+     - A CI budget stated as 60 of 120 minutes on 8 cores is about 240 minutes on 2 cores,
+       and it counted about 65 transients where the rows need about 200 to 290.
+     - medium
+     - The budget is counted in core-minutes over all of ``.ci/run``; cp1db brackets and
+       then bisects in at most 8 levels; the run counts are fixed after one extracted
+       15 ns transient is timed; the first whole run is timed on 2 cores (limits tightened
+       by DR15 and DR21).
+     - ``.ci/run`` prints its wall time on every run; the timed extracted transient and
+       the counts: not built yet: step 5.
+   * - DR7
+     - ``.sp``, ``.ac`` and ``.op`` linearise at the DC point, so an s11 row that asks for
+       a driven LO, and a dc_power taken from ``.op``, would be measured under conditions
+       that the rows do not state.
+     - medium
+     - The locked s11 row states small-signal with the LO port at its DC bias; dc_power is
+       the mean core-supply power over the conv transient with the LO at 0 dBm
+       (``conv.dc_mw``). No limit changed.
+     - The locked rows s11 and dc_power in ``signoff/frontend_diff.limits.toml`` state
+       these conditions. The benches that measure them: not built yet: step 4.
+   * - DR8
+     - A tuned node at 24 GHz holds about 214 fF (Lb) to 293 fF (La); 20 fF of wiring
+       costs about 1.3 dB at Lb and 0.6 dB at La, so a prediction without layout
+       parasitics starts about 2 dB off against a 1.5 dB gain_prediction limit.
+     - high
+     - The prove bench reads each tuned node's capacitance from the extracted netlist and
+       annotates the prediction with it and with the inductor model; it also prints the
+       unannotated error and that of a typical-table, ideal-inductor prediction.
+     - Not built yet: step 4 (prediction and prove bench) and step 5 (annotation from the
+       extracted netlist).
+   * - DR9
+     - Magic counts each spiral's metal over its Metal1 shield as wiring capacitance
+       (estimated 20 to 30 fF a spiral) while our netlist kept that capacitance inside the
+       inductor subcircuit, so with eight spirals our extracted netlist could hold less than
+       half of Magic's capacitance.
+     - medium
+     - Winding, oxide-to-shield and lead capacitances of each spiral go into the
+       extracted netlist as ordinary capacitors; the inductor subcircuit keeps only L
+       and R.
+     - Not built yet: step 3 (the ratio on one spiral cell) and step 5 (whole extraction).
+   * - DR10
+     - A first-cut input current of 0.5 mA a side gives gm about 19 mS, an input resistance
+       about 26 ohm and S11 about -10 dB at tt; the match needs about 0.26 mA, where Nx = 4
+       runs near 1 mA/um^2 and fT about 67 GHz (60 GHz at slow_cold), so the input pair
+       cannot be moved to its fT peak.
+     - high
+     - Input pair at 0.26 mA at 27 C, rising with absolute temperature, Nx = 4; the fT-peak
+       study applies to the second stage and the buffers.
+     - Bench ``input_op`` prints ``ic_ma`` at the five corners (``signoff run``). fT of the
+       pair at 0.26 mA: not built yet: step 2.
+   * - DR11
+     - The landed input stage with a stacked NMOS cascode (w 2 um, ng 2, gate at 1.05 V)
+       leaves the input HBT at VCE 0.112 V at slow_hot to 0.258 V at fast_cold (0.185 V at
+       tt, extracted cell, five corners), because the cascode needs VGS 0.79 to 0.94 V;
+       the collector junction is then forward-biased by 0.5 to 0.8 V.
+     - high
+     - The cascode is AC-coupled instead of stacked: the HBT collector is fed from VDD
+       through a coil, a coupling capacitor carries the signal to the NMOS source, which
+       returns to VSS through a second coil, so the HBT keeps VCE near VDD.
+     - Project rows ``input_vce`` (>= 0.25 V) and ``input_vbc`` (<= 0 V), bench
+       ``input_op``, five corners in ``signoff run``. Both fail on the stacked cell and
+       stand in ``signoff/pending`` with their worst figures (``input_vce`` 0.112 V at
+       slow_hot, ``input_vbc`` +0.690 V at slow_cold) until the AC-coupled cascode is built: step 4.
+   * - DR12
+     - ngspice holds the 50 ohm source at the circuit temperature (398 K at 125 C), so a
+       printed NF of 5.4 dB (F - 1 = 2.47) is 6.4 dB referred to 290 K (F - 1 = 3.39): the
+       noise_figure row passes while the LNA misses it by 0.9 dB. A pad check on the
+       simulated figure reads 6.02 dB at any temperature and cannot show it.
+     - high
+     - The noise bench and DIBAS refer F to 290 K: F = 1 + (F_sim - 1) T/290, T the
+       circuit temperature in kelvin; the pad check runs at 27 C and at 125 C.
+     - Study ``studies/noise_source_temperature/`` (``pad.sp``, ngspice 45, one thread):
+       a matched 6.02 dB pad prints ``nf_sim_db`` 6.02 dB at 27 C and at 125 C, and
+       ``nf_290k_db`` 6.13 dB at 27 C and 7.09 dB at 125 C. Not built yet: step 4 (noise
+       bench and DIBAS refer F to 290 K; pad check at 27 and 125 C).
+   * - DR13
+     - The extracted netlist gives each spiral only the inductance of its turns: a 50 um
+       long, 5 um wide, 3 um thick TopMetal2 lead adds 30.8 pH to a 150 pH single-ended
+       spiral (Grover/Greenhouse straight-bar partial self-inductance), so a load tuned to
+       24 GHz resonates at 21.9 GHz and, at a loaded Q of 8, loses 5.1 dB at 24 GHz, in each
+       of two stages; the lead also adds about 0.17 ohm at 24 GHz (skin depth 0.59 um).
+       ``check-spirals`` compares only turns, width, spacing and span, so it passes.
+     - high
+     - Series L and R are computed by DIBAS for the full drawn path from the device node
+       through leads and rail to the differential AC ground, written into the extracted
+       netlist and used when sizing retunes the loads; ``check-spirals`` lists every lead's
+       length and width.
+     - Not built yet: step 3 (lead and rail L and R in DIBAS, ``check-spirals`` prints
+       leads) and step 5 (extracted netlist carries them).
+   * - DR14
+     - The spiral model's series R does not follow temperature, while TopMetal2's
+       resistivity rises 3800 ppm/K (37 % from 27 to 125 C, 17 % where the skin effect sets
+       R): a Q of 16 falls to about 13.7 at 125 C, two tuned loads can lose up to 3 dB at
+       slow_hot, and the prediction, sharing the model, agrees with the wrong simulation.
+     - high
+     - The series R follows temperature; the TopMetal2 sheet resistance is a parameter
+       (7.5 / 11 / 14.5 mohm/sq) used alike by the generated subcircuit and DIBAS (split
+       into DC and skin parts by DR19).
+     - Not built yet: step 3 (inductor model with DC and skin parts of R over temperature;
+       Q at -40, 27 and 125 C against the closed-form values 18.5 / 16 / 13.7) and step 4
+       (pad check: 6.13 dB at 27 C, 7.09 dB at 125 C, see DR12).
+   * - DR15
+     - A budget of 150 core-minutes finishes in about 75 minutes on 2 cores, while CI must
+       end within 60 minutes.
+     - medium
+     - At most 100 core-minutes for all of ``.ci/run`` (about 50 minutes on 2 cores); run
+       counts fixed from the first timed extracted transient.
+     - ``.ci/run`` prints its wall time on every run; the timed extracted transient and
+       the whole run on 2 cores: not built yet: step 5.
+   * - DR16
+     - Four requirements had no place in the design: a run at the crossings that the
+       specification's ranges allow, a rule against m= on our own subcircuits, this table
+       in ``doc/design_review.rst``, and the split of test inputs into ``tests/cases/``
+       and ``tests/fixtures/``.
+     - medium
+     - All four are part of the design's flow and verification.
+     - This table; ``tests/cases/`` for our own test inputs; the m= rule (our subcircuits
+       carry none). The crossings run: not built yet: step 5.
+   * - DR17
+     - Fold coils sized to the paper's Table I (610 pH each) give a tank Rp of about
+       736 ohm (368 ohm at 305 pH) against a cascode source of 318 to 403 ohm, so the tank
+       takes about a third of the signal and adds noise: the input stage alone at
+       slow_hot gives 12.0 dB and NF 5.45 dB at 610 pH, 9.47 dB and 7.25 dB at 305 pH.
+     - high
+     - The tank is sized for a few kohm of Rp (1.5 nH each gave 13.95 dB and NF 4.41 dB);
+       DIBAS carries the tank's noise and sizes for NF at slow_hot; a tank coil's
+       self-resonance rule is 1.25 x 24 GHz, since its own capacitance is part of the tank.
+     - Not built yet: step 3 (tank-coil self-resonance rule in the inductor model) and
+       step 4 (sizing for NF at slow_hot, AC-coupled input stage schematic and benches).
+   * - DR18
+     - A stacked NMOS-on-NMOS second stage at 2.5 mA (both devices 25 um, gate 1.05 V)
+       leaves VDS1 at 0.230 V against VDSsat 0.325 V at slow_hot (0.193 V against 0.281 V
+       at slow_cold); the current falls to about 1.78 mA and gm/gds to 2.5 to 2.8.
+     - high
+     - The option is dropped; the second stage folds its cascode like the input stage;
+       DIBAS refuses any option that breaks the headroom rule before ranking by gain.
+     - Not built yet: step 4 (DIBAS headroom rule, second-stage cell and its VBC and
+       VDS - VDSsat rows, see DR20).
+   * - DR19
+     - A single tc1 = 3.8e-3 on a series R fitted at 24 GHz gives 1.372 times R at 125 C,
+       but with a 0.59 um skin depth in 3 um of metal R follows the square root of the
+       resistivity (1.17 times): the model's Q at 125 C is 11.7 instead of 13.7, which costs
+       the 610 pH stage 0.67 dB of gain and 0.45 dB of NF at slow_hot. The pad's figure at
+       27 C referred to 290 K is not 6.02 dB either.
+     - medium
+     - The series R is a DC part (tc1 = 3.8e-3, linear in sheet resistance) plus a skin
+       part (square root of resistivity and of sheet resistance). Q values 18.5 at -40 C,
+       16 at 27 C, 13.7 at 125 C. The pad referred to 290 K reads 6.13 dB at 27 C and
+       7.09 dB at 125 C (study ``studies/noise_source_temperature/``; the 6.11 and 7.07 dB
+       quoted with the finding take F_sim - 1 as 2.98 instead of 3.00).
+     - Not built yet: step 3 (inductor model with DC and skin parts of R over temperature;
+       Q at -40, 27 and 125 C against the closed-form values 18.5 / 16 / 13.7) and step 4
+       (pad check: 6.13 dB at 27 C, 7.09 dB at 125 C).
+   * - DR20
+     - With ``input_vbc`` allowed up to 0.5 V, a stacked 16 um cascode passes both headroom
+       rows at every corner while its HBT sits at VCE 0.39 V and VBC +0.45 V at slow_cold,
+       and no row holds the second stage or the reference.
+     - medium
+     - ``input_vbc`` is at most 0 V; the second stage and the reference get VBC and
+       VDS - VDSsat rows with their cells.
+     - Row ``input_vbc`` (max 0 V) on bench ``input_op`` at five corners;
+       ``tests/test_input_op.py::test_bench_vbc_matches_lone_hbt`` and
+       ``tests/test_input_op.py::test_bench_picks_worse_side`` (unequal sides, both
+       orders). The second-stage and
+       reference rows: not built yet: step 4.
+   * - DR21
+     - 200 transients at 30 s fill the 100 core-minutes before install, layout, DRC, LVS,
+       extraction and fault rebuilds; the locked rows fix about 145 of those runs; and
+       steps that run on one core do not halve on 2 cores, so 20 serial core-minutes
+       already bring the whole run to 60 minutes.
+     - medium
+     - Isolation runs hold LO tones only, all on a 1 GHz grid, so 1 ns of measuring
+       window suffices; the whole-block runs of step 5 begin only after one extracted conv
+       transient is timed at no more than 15 s and the serial steps at no more than 15
+       core-minutes, both on 2 cores.
+     - ``.ci/run`` prints its wall time on every run. The 1 ns isolation bench: not built
+       yet: step 4; the timed extracted transient and serial steps: not built yet: step 5.

@@ -12,7 +12,10 @@ sg13_lv_nmos mixer and open-drain IF buffers. The specification is the locked
 `signoff/pending`.
 
 Built so far: the input stage (`input_stage`): xschem schematic, layout from Magic's
-generators and the kit's npn13G2 PCell placed with klayout.db, and its operating-point bench.
+generators and the kit's npn13G2 PCell placed with klayout.db from the devices' boxes and
+pins, and its operating-point bench. Its sizes are written once, in `sizing/input_stage.toml`;
+`dibas apply` writes them into the schematic and the layout scripts read the same file. The
+design review's findings and what covers each are in `doc/design_review.rst`.
 
 ## Set-up and use on a fresh machine
 
@@ -40,11 +43,13 @@ SIGNOFF PASS or OPEN and fails otherwise.
 
 | folder | holds |
 |---|---|
-| `xschem/` | schematics and symbols; `make netlists` writes `cells/` |
-| `cells/` | SPICE netlists that LVS and the benches use (written by xschem) |
-| `sizing/` | device sizes that the layout scripts read |
+| `sizing/` | device sizes, the one place each is written, with the instances that take them |
+| `xschem/` | schematics and symbols; `make netlists` runs `dibas apply`, then xschem writes `cells/` |
+| `cells/` | SPICE netlists that LVS and the benches use (written by xschem, committed) |
 | `layout/` | Magic Tcl (devices) and klayout.db scripts (placement, wiring); `make gds` |
 | `benches/` | ngspice decks that signoff runs at every corner |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `dibas/` | the Python package |
-| `docs/` | design notes and the review table |
+| `dibas/` | the Python package (`dibas apply`, `dibas tcl`) |
+| `doc/` | design notes and the review table `doc/design_review.rst` |
+| `studies/` | short simulations run once outside CI, each with its deck and result |
+| `tests/` | pytest; inputs that the project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` |
