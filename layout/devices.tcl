@@ -1,6 +1,14 @@
-# Draw the input_stage's Magic devices, one GDS each, into build/gds/devices/.
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/devices.tcl
-set out build/gds/devices
+# Draw the input_stage's Magic devices, one GDS each, into $DIBAS_GDS/devices/.
+# The sizes come from $DIBAS_GDS/devices/sizes.tcl, which layout/Makefile writes with
+# `dibas tcl SIZING`: no size is written here. Run through the Makefile (from the project root):
+#   make -f layout/Makefile gds [SIZING=...] [GDS=...]
+# Magic goes on after a Tcl error and exits 0, so every failure here ends in `exit 1`.
+if {![info exists env(DIBAS_GDS)]} {
+    puts stderr "devices.tcl: DIBAS_GDS (the GDS output folder) is not set; run it through layout/Makefile"
+    exit 1
+}
+set out $env(DIBAS_GDS)/devices
+
 proc emit {name body} {
     global out
     load $name -silent
@@ -9,16 +17,33 @@ proc emit {name body} {
     select top cell
     gds write $out/$name.gds
 }
-# Magic's w is per finger: schematic w=2u ng=2 -> w=1 nf=2. Vias off: the assembly wires Metal1/2 itself.
-emit nmos {sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] \
-    {w 1.0 l 0.13 nf 2 guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}]}
-emit cmim {sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 20.0 l 20.0}]}
-# bar 0 keeps CntB.h1 clean; guard off: the body is tied by the separate ptap1.
-emit rppd {sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] {w 0.5 l 10.0 guard 0 bar 0}]}
-# ptap1 has no generator: paint substrate diffusion, its contact and Metal1 (1 x 1 um).
-emit ptap {
-    box 0um 0um 1um 1um; paint psd
-    box 0.2um 0.2um 0.8um 0.8um; paint psc
-    box 0um 0um 1um 1um; paint metal1
+
+proc size {key} {
+    global sizes
+    return [dict get $sizes $key]
+}
+
+if {[catch {
+    source $out/sizes.tcl
+    # Magic's w is per finger: the sizing file holds the total width over nmos_ng fingers.
+    # Vias off: the assembly wires Metal1/2 itself.
+    set wf [expr {double([size nmos_w_um]) / [size nmos_ng]}]
+    emit nmos [list sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] \
+        [list w $wf l [size nmos_l_um] nf [size nmos_ng] guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]]]
+    emit cmim [list sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
+        [list w [size cap_w_um] l [size cap_l_um]]]]
+    # bar 0 keeps CntB.h1 clean; guard off: the body is tied by the separate ptap1.
+    emit rppd [list sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] \
+        [list w [size res_w_um] l [size res_l_um] guard 0 bar 0]]]
+    # ptap1 has no generator: paint substrate diffusion, its contact and Metal1 (1 x 1 um,
+    # the smallest square that holds the 2 x 2 contacts with their enclosures).
+    emit ptap {
+        box 0um 0um 1um 1um; paint psd
+        box 0.2um 0.2um 0.8um 0.8um; paint psc
+        box 0um 0um 1um 1um; paint metal1
+    }
+} err]} {
+    puts stderr "devices.tcl: $err"
+    exit 1
 }
 quit -noprompt

@@ -1,129 +1,196 @@
-"""Assemble input_stage from build/gds/devices/*.gds into build/gds/input_stage.gds.
-P side at x < 0; the N side is its mirror about x = 0. Only the BP/BN cross-over is drawn once."""
+"""Assemble input_stage from GDS/devices/*.gds into GDS/input_stage.gds.
+
+Schematic (cells/input_stage.spice): Q1 CP BP EP and Q2 CN BN EN (npn13G2, substrate VSS),
+C1 EP BN and C2 EN BP (cap_cmim, top plate first), R1 VB BP and R2 VB BN (rppd),
+M1 OP VG CP and M2 ON VG CN (sg13_lv_nmos, body VSS).
+
+Everything is placed from the devices' boxes and pins (layout/place.py). The P side is drawn
+at x < 0 and mirrored to x > 0, each side from its own devices (the npn's Nx may differ):
+  caps       C1 | C2           top plates (TopMetal1) down to the emitters
+  band       emitter stacks, and C1/C2's bottom plates to the opposite bases, crossing once
+  npn row    Q1 R1 | R2 Q2     collector bar down, base bar level with the resistor's top pin
+  nmos row   M1  ptap  M2      VG joins the gates across the centre; the ptap ties VSS
+Usage (from the project root): python layout/input_stage.py SIZING GDS_FOLDER
+"""
 import os
 import sys
 
+import klayout.db as db
+
 from dibas.sizing import load_sizes
+from place import (M1, M2, M3, M4, M5, MAGIC_LABELS, MIRROR_X, NPN_LABELS, NPN_TERMINALS, TM1,
+                   Device, Drawing, PlaceError, Placed, mos_stripes, rule, stack_pad)
 
-# GDS layer numbers (kit's sg13g2.lyp)
-M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
-V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
-EXTB = (111, 0)
+EXTB = (111, 0)                  # EXTBlock: Magic's rppd lacks it and the kit's deck needs it
+RPPD_BODY = [(14, 0), (28, 0)]   # pSD and SalBlock: the resistor extent that EXTBlock covers
+FLIP_Y = db.DTrans(db.DTrans.M0)  # npn upside down: its collector bar faces the nmos row
+
+# Different nets and device boxes stay the kit's wide-metal space apart (Mn.f, 0.6 um, the
+# same as MIM.b), so no wire drawn here needs a width-dependent spacing of its own.
+SPACE = rule("Mn_f")
+WIRE = 2 * rule("Mn_a")          # signal straps: twice the minimum Metal2 width
 
 
-def main():
-    import klayout.db as db
-    load_sizes("sizing/input_stage.toml")
+def point(x, y):
+    return db.DBox(x, y, x, y)
+
+
+def clamp(v, lo, hi):
+    if lo > hi:
+        raise PlaceError(f"input_stage: no room: {lo:g} > {hi:g}")
+    return min(max(v, lo), hi)
+
+
+def half(q, r, m, cap, y_e, names):
+    """One side in the P frame (x < 0), from that side's npn q: R1 r, the nmos m on its row,
+    the cap, the emitter stack's height y_e and the side's port names. Returns the wires,
+    the placed devices and the emitter stack's pad."""
+    d = Drawing()
+    m = m.moved(q.pin("C").center().x - m.box.center().x, 0.0)  # under the collector bar
+    # Sources up to a bar over the nmos and on to the collector bar (CP); drains down to a
+    # bar under it (OP). Several stripes of one terminal at ng > 1 all join their bar.
+    pads = {"D": [], "S": []}
+    y_s, y_d = m.box.top + SPACE, m.box.bottom - SPACE
+    for t, stripe in mos_stripes(m):
+        p = d.via_stack(M1, M2, stripe, area=False)  # each pad runs on into its strap
+        pads[t].append(p)
+        if t == "S":
+            d.box(M2, db.DBox(p.left, p.bottom, p.right, y_s + WIRE))
+        else:
+            d.box(M2, db.DBox(p.left, y_d - WIRE, p.right, p.top))
+    s_bar = d.box(M2, db.DBox(min(p.left for p in pads["S"]), y_s,
+                              max(p.right for p in pads["S"]), y_s + WIRE))
+    o_bar = d.box(M2, db.DBox(min(p.left for p in pads["D"]), y_d - WIRE,
+                              max(p.right for p in pads["D"]), y_d))
+    d.label(M2, names["O"], o_bar.center().x, o_bar.center().y)
+    # The via's pad (a WIRE square) hangs from the bar's top edge, which faces the emitter's
+    # Metal2 (FLIP_Y), away from it: at Nx = 1 the collector bar is thinner than a via pad.
+    c, x = q.pin("C"), s_bar.center().x
+    via = d.via_stack(M1, M2, db.DBox(x - WIRE / 2, c.top - WIRE, x + WIRE / 2, c.top))
+    d.box(M2, db.DBox(x - WIRE / 2, s_bar.bottom, x + WIRE / 2, via.top))
+    # VG: the gate bar on to the centre line (the other side's meets it there).
+    g = max(m.pins("G"), key=lambda b: b.top)
+    d.box(M1, db.DBox(g.right, g.bottom, 0.0, g.top))
+    # BP: base bar to R1's top pin; VB: R1's bottom pin to the centre line.
+    d.strap(M1, q.pin("B"), r.pin("R1"))
+    rb = r.pin("R2")
+    d.box(M2, db.DBox(rb.left, rb.center().y - WIRE / 2, 0.0, rb.center().y + WIRE / 2))
+    extb = db.DBox()
+    for layer in RPPD_BODY:
+        extb += r.layer_box(layer)
+    d.box(EXTB, extb)
+    # EP: the emitter up to a stack under C1, the stack's TopMetal1 into C1's top plate.
+    e, plate = q.pin("E"), cap.pin("C1")
+    w_e = stack_pad(M2, TM1, point(0, 0)).width()
+    x_s = clamp(e.center().x, plate.left + w_e / 2, plate.right - w_e / 2)
+    x_e = clamp(x_s, e.left + WIRE / 2, e.right - WIRE / 2)
+    pad = d.via_stack(M2, TM1, point(x_s, y_e))
+    d.path(M2, [db.DPoint(x_e, e.center().y), db.DPoint(x_e, y_e), db.DPoint(x_s, y_e)], WIRE)
+    d.box(TM1, db.DBox(pad.left, pad.bottom, pad.right, plate.center().y))  # runs into the plate
+    d.label(M2, names["E"], x_e, e.center().y)
+    return d, [q, r, m, cap], pad
+
+
+def main(sizing, gds):
+    sizes = load_sizes(sizing)
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("input_stage")
-    L = {k: ly.layer(*k) for k in (M1, M2, M3, M4, M5, TM1, V1, V2, V3, V4, TV1, EXTB)}
 
-    def load(name):
-        src = db.Layout()
-        src.read(f"build/gds/devices/{name}.gds")
-        for li in src.layer_indexes():  # device labels would name nets inside the extraction
-            if src.get_info(li).datatype == 25:
-                src.clear_layer(li)
-        c = ly.create_cell("dev_" + name)
-        c.copy_tree(src.top_cell())
-        return c
+    def dev(name, labels=MAGIC_LABELS, terminals=None):
+        return Device(ly, os.path.join(gds, "devices", name + ".gds"), labels, "dev_" + name,
+                      terminals)
 
-    npn, nmos, cmim, rppd, ptap = (load(n) for n in ("npn", "nmos", "cmim", "rppd", "ptap"))
-    hc = cmim.dbbox().top  # cap half size incl. Metal5 ring
-    hr = rppd.dbbox().top  # rppd half length
-    shapes = []  # (layer, DBox) drawn for P side, mirrored for N side
+    npn = {s: dev(f"npn_{s.lower()}", NPN_LABELS, NPN_TERMINALS) for s in "PN"}
+    nmos, cmim, rppd, ptap = dev("nmos"), dev("cmim"), dev("rppd"), dev("ptap")
+    # A device GDS left from another size would still place: check it against the sizes.
+    stripes = len(mos_stripes(Placed(nmos)))
+    if stripes != sizes["nmos_ng"] + 1:
+        raise PlaceError(f"input_stage: nmos.gds has {stripes} stripes, {sizing} asks "
+                         f"ng = {sizes['nmos_ng']:g}")
 
-    def box(lay, x1, y1, x2, y2, side=True):
-        (shapes if side else once).append((lay, db.DBox(x1, y1, x2, y2)))
+    # R1 near the centre line, its top pin (BP) at y = 0, and far enough out that the
+    # cross-coupling wire coming down to it passes the other cap's Metal5 tab (at the cap's
+    # inner corner, SPACE / 2 off the centre) a space away, so the two wires cross only once.
+    # Each npn a space outside R1, its base bar level with R1's top pin.
+    w_t = stack_pad(M3, M5, point(0, 0)).width()
+    r = Placed(rppd)
+    pin = r.pin("R1").center()
+    x_r = max(SPACE / 2 + r.box.right - pin.x, SPACE / 2 + w_t + SPACE + WIRE / 2)
+    r = r.moved(-x_r - pin.x, -pin.y)
+    q = {}
+    for side in "PN":
+        p = Placed(npn[side], FLIP_Y)
+        q[side] = p.moved(r.box.left - SPACE - p.box.right, -p.pin("B").center().y)
+    low = min([r.box.bottom] + [p.box.bottom for p in q.values()])
+    high = max([r.box.top] + [p.box.top for p in q.values()])
 
-    once = []
+    # The band over the npn row: emitter stacks (up to TopMetal1) and two cross-coupling
+    # levels, B (Metal4) under A (Metal3); the caps sit a space above all of them.
+    w_e = stack_pad(M2, TM1, point(0, 0)).height()
+    w_x = max(WIRE, stack_pad(M3, M5, point(0, 0)).height())
+    y0 = high + SPACE
+    y_e = y0 + w_e / 2
+    y_b = y0 + w_x / 2
+    y_a = y_b + w_x + SPACE
+    cap = Placed(cmim)
+    cap = cap.moved(-SPACE / 2 - cap.box.right,
+                    max(y_e + w_e / 2, y_a + w_x / 2) + SPACE - cap.box.bottom)
 
-    def via(cut, lo, hi, x, y, side=True):  # 2x2 cuts of 0.19 um, pads 0.8 um
-        for dx in (-0.205, 0.205):
-            for dy in (-0.205, 0.205):
-                box(cut, x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095, side)
-        box(lo, x - 0.4, y - 0.4, x + 0.4, y + 0.4, side)
-        box(hi, x - 0.4, y - 0.4, x + 0.4, y + 0.4, side)
+    # The nmos row under the npn row, with room for the source bar between them.
+    m = Placed(nmos)
+    m = m.moved(0.0, low - 2 * SPACE - WIRE - m.box.top)
 
-    def stack(x, y, side=True):  # Metal2 up to Metal5
-        for cut, lo, hi in ((V2, M2, M3), (V3, M3, M4), (V4, M4, M5)):
-            via(cut, lo, hi, x, y, side)
+    names = {"P": {"E": "EP", "O": "OP"}, "N": {"E": "EN", "O": "ON"}}
+    e_pads = []
+    for side in "PN":
+        d, placed, pad = half(q[side], r, m, cap, y_e, names[side])
+        if side == "N":
+            d, placed, pad = d.mirrored(), [p.mirrored() for p in placed], \
+                pad.transformed(MIRROR_X)
+        d.write(ly, top)
+        for p in placed:
+            p.insert(top)
+        e_pads.append(pad)
 
-    def v1(x, y, side=True):  # one Via1 with end caps
-        box(V1, x - 0.095, y - 0.095, x + 0.095, y + 0.095, side)
-        box(M1, x - 0.15, y - 0.15, x + 0.15, y + 0.15, side)
-        box(M2, x - 0.15, y - 0.15, x + 0.15, y + 0.15, side)
+    # Cross-coupling, drawn once: C1's bottom plate (left) to BN at R2's top pin on Metal3,
+    # C2's (right) to BP at R1's top pin on Metal4. Each plate drops a Metal5 tab at its
+    # inner corner; the tabs sit at the inner corners and the resistors outside them, so the
+    # two wires cross once, where C2's tab passes over C1's Metal3 run.
+    x = Drawing()
+    caps, res = (cap, cap.mirrored()), (r, r.mirrored())
+    for plate, res_to, y, metal in ((caps[0].pin("C2"), res[1], y_a, M3),
+                                    (caps[1].pin("C2"), res[0], y_b, M4)):
+        x_t = plate.right - w_t / 2 if plate.center().x < 0 else plate.left + w_t / 2
+        x.box(M5, db.DBox(x_t - w_t / 2, y, x_t + w_t / 2, plate.center().y))  # from the plate
+        x.via_stack(metal, M5, point(x_t, y))
+        pin = res_to.pin("R1")
+        region = pin
+        for b in res_to.boxes(M2):  # the rppd's own Metal2 pad joins the stack's pad
+            if b.overlaps(pin):
+                region = region + b
+        x.path(metal, [db.DPoint(x_t, y), db.DPoint(pin.center().x, y), pin.center()], WIRE)
+        x.via_stack(M2, metal, region)
+        for pad in e_pads:  # the tab's Metal5 stays clear of the emitter stacks' Metal5
+            if abs(pad.center().x - x_t) < (pad.width() + w_t) / 2 + SPACE:
+                raise PlaceError("input_stage: a cross-coupling tab runs into an emitter stack")
 
-    mirror = db.DTrans(2, True, 0.0, 0.0)  # x -> -x
-    yr, yn, xc = -3.0, -12.0, -13.0  # resistor and nmos centres, cap centre x
-    yc = 9.4 + hc  # cap bottom edge at 9.4
-    places = [(npn, db.DTrans(0, True, -12.775, 0.0)),  # flipped: collector faces the nmos
-              (nmos, db.DTrans(0, False, -10.0, yn)),
-              (cmim, db.DTrans(0, False, xc, yc)),
-              (rppd, db.DTrans(0, False, -1.5, yr))]
-    for c, t in places:
-        top.insert(db.DCellInstArray(c.cell_index(), t))
-        top.insert(db.DCellInstArray(c.cell_index(), mirror * t))
-    top.insert(db.DCellInstArray(ptap.cell_index(), db.DTrans(0, False, -0.5, -14.5)))
-    # EXTBlock over each rppd (Magic leaves it out): pSD and SalBlock extent
-    box(EXTB, -1.5 - 0.45, yr - hr, -1.5 + 0.45, yr + hr)
+    # The substrate tie under the VG strap, and the ports that sit on the centre line.
+    g = max(m.pins("G"), key=lambda b: b.top)
+    t = Placed(ptap)
+    t = t.moved(-t.box.center().x, g.bottom - SPACE - t.box.top).insert(top)
+    x.label(M1, "VSS", t.box.center().x, t.box.center().y)
+    x.label(M1, "VG", 0.0, g.center().y)
+    x.label(M2, "VB", 0.0, r.pin("R2").center().y)
+    x.write(ly, top)
 
-    # EP: emitter Metal2 up to the cap top plate (TopMetal1 tab, TopVia1, Metal5 island, stack)
-    box(M2, -10.3, 0.0, -9.7, 6.82)
-    stack(-10.0, 6.82)
-    box(M5, -10.82, 6.0, -9.18, 7.64)
-    box(TV1, -10.21, 6.61, -9.79, 7.03)
-    box(TM1, -10.82, 6.0, -9.18, yc - hc + 1.2)
-    # BP: base bar (Metal1, y 1.02..1.26) to the top of R1
-    rt = yr + hr - 0.37  # rppd pin centre
-    box(M1, -7.0, 1.02, -6.6, rt + 0.145)
-    box(M1, -7.0, rt - 0.145, -1.27, rt + 0.145)
-    box(M2, -1.68, rt - 0.3, -1.32, rt + 0.185)  # lone rppd Via1 pad falls under M2.d area
-    # VB: bottoms of R1 and R2 joined on Metal2
-    rb = yr - hr + 0.37
-    box(M2, -1.68, rb - 0.185, 0.0, rb + 0.185)
-    # CP: nmos source (centre stripe) on Metal2 up to the collector bar
-    v1(-10.0, yn)
-    v1(-10.0, -1.24)
-    box(M2, -10.1, yn, -9.9, -10.5)
-    box(M2, -10.2, -10.5, -9.8, -1.24)
-    # OP: both drain stripes down on Metal2, joined below
-    for x in (-10.51, -9.49):
-        box(V1, x - 0.095, yn - 0.095, x + 0.095, yn + 0.095)
-        box(M2, x - 0.1, -14.4, x + 0.1, yn + 0.145)
-    box(M2, -10.61, -14.4, -9.39, -14.0)
-    # VG: top gate bar out to the centre on Metal1
-    box(M1, -9.6, yn + 0.64, 0.0, yn + 0.8)
-    box(M1, -9.2, yn + 0.64, 0.0, yn + 1.0)
-    # Cap bottom plates: Metal5 tab at the inner corner, stack to Metal2
-    box(M5, -3.4, 6.5, xc + hc, 9.4 + 0.1)
-    stack(-2.9, 7.0)
-    # Cross-over (drawn once): C1 bottom -> BN (R2 top) on Metal2, C2 bottom -> BP (R1 top) via Metal1
-    box(M2, -3.1, 5.3, -2.7, 7.0, False)
-    box(M2, -3.1, 5.3, 1.7, 5.7, False)
-    box(M2, 1.32, rt - 0.1, 1.68, 5.7, False)
-    box(M2, 2.7, 3.8, 3.1, 7.0, False)
-    v1(2.9, 3.8, False)
-    box(M1, -1.65, 3.65, 3.05, 3.95, False)
-    box(M1, -1.65, rt - 0.1, -1.35, 3.95, False)
-
-    for lay, b in shapes:
-        top.shapes(L[lay]).insert(b)
-        top.shapes(L[lay]).insert(mirror * b)
-    for lay, b in once:
-        top.shapes(L[lay]).insert(b)
-    # Pin labels on the metals' text datatype 25, in the top cell
-    t1, t2 = ly.layer(8, 25), ly.layer(10, 25)
-    for name, lay, x, y in (("EP", t2, -10.0, 0.0), ("EN", t2, 10.0, 0.0),
-                            ("OP", t2, -10.0, -14.2), ("ON", t2, 10.0, -14.2),
-                            ("VB", t2, 0.0, rb), ("VG", t1, 0.0, yn + 0.8),
-                            ("VSS", t1, 0.0, -14.0)):
-        top.shapes(lay).insert(db.DText(name, db.DTrans(0, False, x, y)))
-    os.makedirs("build/gds", exist_ok=True)
-    ly.write("build/gds/input_stage.gds")
-    print("wrote build/gds/input_stage.gds", top.dbbox())
+    out = os.path.join(gds, "input_stage.gds")
+    ly.write(out)
+    box = top.dbbox()
+    print(f"wrote {out}: {box.width():.2f} x {box.height():.2f} um = {box.area():.1f} um^2")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    if len(sys.argv) != 3:
+        sys.exit(__doc__.splitlines()[-1].strip())
+    main(*sys.argv[1:])
