@@ -42,3 +42,56 @@ bias of the constant-gm reference (DR1, DR2), which lets VG follow VGS over the 
 
 The bench's VGS was compared with a second simulation, a lone sg13_lv_nmos at the same
 drain current, VDS and source voltage (`tests/test_input_op.py`): 0.8651 V both, at tt.
+
+## Layout
+
+`layout/input_stage.py` places the devices from their own GDS (`make gds` draws them from
+`sizing/input_stage.toml`: Magic for the nmos, cap_cmim, rppd and ptap, the kit's PCell for
+one npn13G2 per side) with `layout/place.py`, which reads each device's box and pins (the
+metal under each terminal label) and sizes via stacks from the kit's rule deck. No
+coordinate of a device or wire is written in the script; spacings are the rule deck's
+(Mn.f, 0.6 um, between nets and devices). The P side sits at x < 0 and is mirrored to
+x > 0, each side from its own npn, so nx_p and nx_n may differ. Bottom to top: the nmos row
+(drains down to OP/ON, sources up to the collector bar, gates joined across the centre as
+VG, a ptap at the centre tied to VSS); the npn row, flipped so that the collector bar faces
+the nmos, with R1/R2 beside the centre line and each base bar level with its resistor's top
+pin (EXTBlock drawn over each rppd, which Magic leaves out); a band with the emitter stacks
+up to TopMetal1 and the cross-coupling, where C1's bottom plate runs to R2 on Metal3 and
+C2's to R1 on Metal4, crossing once at the centre; the two caps on top.
+
+The operating-point figures above were taken on the earlier layout (drawn from literal
+coordinates, 2130.1 um^2) and have not been rerun on this one (1781.1 um^2).
+
+## Second size
+
+A size moves the layout: the same scripts draw input_stage at a second size,
+`tests/cases/input_stage_wide.toml` (nmos_w_um = 4.0, twice the cascode width, and Nx = 8
+on both sides), and at the asymmetric size of the quarter-area faults,
+`tests/cases/input_stage_quarter.toml` (nx_p = 4, nx_n = 1). Each builds under `build/`
+without touching `cells/` or `build/gds/`, and signoff reads it through the configuration's
+`[vars]` (`cells`, `gds`) set with `-D`. Run once by hand, not in CI, 2026-12-22, from the
+project root after `make .venv/stamp` and `mkdir -p ~/.xschem`:
+
+    make netlists gds
+    signoff run signoff/frontend_diff.toml --only drc,lvs
+
+    make -f xschem/Makefile netlists SIZING=tests/cases/input_stage_wide.toml SCH=build/wide/xschem CELLS=build/wide/cells
+    make -f layout/Makefile gds SIZING=tests/cases/input_stage_wide.toml GDS=build/wide/gds
+    signoff run signoff/frontend_diff.toml -D cells=build/wide/cells -D gds=build/wide/gds --only drc,lvs
+
+    make -f xschem/Makefile netlists SIZING=tests/cases/input_stage_quarter.toml SCH=build/quarter/xschem CELLS=build/quarter/cells
+    make -f layout/Makefile gds SIZING=tests/cases/input_stage_quarter.toml GDS=build/quarter/gds
+    signoff run signoff/frontend_diff.toml -D cells=build/quarter/cells -D gds=build/quarter/gds --only drc,lvs
+
+| sizing | drc | lvs | input_stage.area_um2 | verdict line |
+|---|---|---|---|---|
+| `sizing/input_stage.toml` (Nx 4/4, nmos w 2 um) | PASS | PASS | 1781.1 | SIGNOFF PARTIAL frontend_diff (not signed off): 2 passed; not run: lock, pex, lef, spec, rebuilt, goals, faults |
+| `tests/cases/input_stage_wide.toml` (Nx 8/8, nmos w 4 um) | PASS | PASS | 1881.8 | the same |
+| `tests/cases/input_stage_quarter.toml` (Nx 4/1) | PASS | PASS | 1781.1 | the same |
+
+The area is the cell's bounding box, which the two 20 x 20 um caps set in width: Nx = 8
+widens the npn row past them (44.36 x 42.42 um), while Nx = 1 on one side only narrows
+that side's npn inside the caps' width (43.00 x 41.42 um, as at the committed size). As a
+check that `-D` really swaps the inputs, the wide netlist against the committed GDS
+(`-D cells=build/wide/cells` alone) fails lvs on both npn13G2 (8 emitters against 4) and
+both nmos (W 4 against 2).
