@@ -24,8 +24,8 @@ replicas, which are not built yet. VG = 1.05 V is the highest gate bias that sta
 lowest supply (1.08 V), which gives the HBT the largest VCE = VG - VGS that a fixed gate
 source can give at every corner.
 
-Figures from `signoff run signoff/frontend_diff.toml --only lvs,pex,spec` on the extracted
-input_stage, run 2026-12-22 (vbc_max_v is the higher base-collector voltage of the two HBTs;
+Figures from `signoff run signoff/frontend_diff.toml` on the extracted input_stage, run
+2026-12-22 (vbc_max_v is the higher base-collector voltage of the two HBTs;
 above 0 V the collector junction is forward-biased):
 
 | corner | vce_min_v | vbc_max_v | vgs_min_v | ic_ma |
@@ -68,8 +68,10 @@ pin (EXTBlock drawn over each rppd, which Magic leaves out); a band with the emi
 up to TopMetal1 and the cross-coupling, where C1's bottom plate runs to R2 on Metal3 and
 C2's to R1 on Metal4, crossing once at the centre; the two caps on top.
 
-The operating-point figures above were taken on the earlier layout (drawn from literal
-coordinates, 2130.1 um^2) and have not been rerun on this one (1781.1 um^2).
+The operating-point figures above were rerun on this layout (1781.1 um^2; the earlier one,
+drawn from literal coordinates, was 2130.1 um^2) with `signoff run
+signoff/frontend_diff.toml`, 2026-12-22, and agree with the earlier layout's to every printed
+digit: the bench is a DC operating point, where the wiring capacitance plays no part.
 
 ## Second size
 
