@@ -2,7 +2,9 @@
 PYTHON ?= .venv/bin/python
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists gds signoff test
+JOBS ?= $(shell nproc)
+
+.PHONY: all netlists gds signoff test tables figures
 all: signoff
 
 # The venv takes klayout from the kit's Python ($PYTHON_EXE) through its system packages.
@@ -17,6 +19,14 @@ netlists: .venv/stamp
 
 gds: .venv/stamp
 	$(MAKE) -f layout/Makefile gds PY=$(PYTHON)
+
+# Device tables at all 27 conditions (tables/), one worker a condition.
+tables: .venv/stamp
+	$(PYTHON) -m dibas characterise --conditions all --jobs $(JOBS)
+
+# The characterisation document's figures, from the committed tables.
+figures: .venv/stamp
+	$(PYTHON) -m dibas figures --out doc/figures
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
 signoff: netlists gds

@@ -2,6 +2,8 @@
 
     dibas apply SIZING [--schematic SCH] [--out FILE]   sizes into the xschem schematic
     dibas tcl SIZING                                    sizes as a Tcl dict, for Magic
+    dibas characterise [--conditions all|tt|NAME...] [--jobs N]   device tables (tables/)
+    dibas figures [--tables tables] [--out doc/figures] [--note TEXT]   the tables' figures
 """
 
 import argparse
@@ -19,12 +21,43 @@ def main(argv=None):
     a.add_argument("--out", help="write here instead of rewriting the schematic in place")
     t = sub.add_parser("tcl", help="print the sizes as a Tcl dict for the Magic device script")
     t.add_argument("sizing")
+    c = sub.add_parser("characterise", help="write the device tables under tables/")
+    c.add_argument("--conditions", nargs="+", default=["all"],
+                   help="all, a process (tt, ss, ff), a condition (tt_27_1v20) or a corner")
+    c.add_argument("--jobs", type=int, default=1, help="conditions run at once")
+    c.add_argument("--out", default="tables", help="the tables' folder")
+    c.add_argument("--work", default="build/characterise", help="the run folders' parent")
+    c.add_argument("--kit", default="ihp-sg13g2", help="the kit's folder under $PDK_ROOT")
+    f = sub.add_parser("figures", help="draw the characterisation figures from the tables")
+    f.add_argument("--tables", default="tables", help="the tables' folder")
+    f.add_argument("--out", default="doc/figures", help="the PNGs' folder")
+    f.add_argument("--note", help="the run named at each figure's foot (default: the "
+                   "tables' command, from hbt/tt_27_1v20.csv)")
+    f = sub.add_parser("findings", help="the cascode's VGS and the input pair's fT, per condition")
+    f.add_argument("--tables", default="tables")
     args = p.parse_args(sys.argv[1:] if argv is None else argv)
     if args.cmd == "apply":
         from dibas.apply import apply
         print(f"dibas apply: {apply(args.sizing, args.schematic, args.out)}")
     elif args.cmd == "tcl":
         print(f"set sizes [{tcl_dict(load_sizes(args.sizing))}]")
+    elif args.cmd == "characterise":
+        from dibas import characterise
+        from dibas.spice import SpiceError
+        command = f"dibas characterise --conditions {' '.join(args.conditions)}"
+        try:
+            characterise.run(args.conditions, args.out, args.work, args.kit, args.jobs, command)
+        except SpiceError as e:
+            print(f"dibas characterise: {e}", file=sys.stderr)
+            return 1
+    elif args.cmd == "figures":
+        from dibas import figures
+        note = args.note or figures.default_note(args.tables)
+        for path in figures.draw(args.tables, args.out, note):
+            print(f"dibas figures: {path}")
+    elif args.cmd == "findings":
+        from dibas.findings import report
+        print("\n".join(report(args.tables)))
     return 0
 
 

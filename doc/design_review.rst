@@ -28,9 +28,13 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
      - Constant-gm reference (delta VBE over rppd); DIBAS tabulates reference current,
        2 gm Z0 and headroom at all 27 conditions; the power budget is set at fast_hot
        (tt at most 16 mW).
-     - Not built yet: step 2 (tables at the 27 conditions) and step 4 (cell
-       ``bias_reference``). Until then bench ``input_op`` biases the input pair from an
-       ideal PTAT current (0.26 mA x T/300 K).
+     - Tables at the 27 conditions: ``tables/`` from ``make tables`` (rppd 231.8 to
+       291.9 ohm/sq, HBT VBE and gm per condition; ``doc/characterisation.md``), checked by
+       ``tests/test_passives_table.py`` (rppd against the Process Specification's 260
+       ohm/sq) and ``tests/test_hbt_table.py`` (VBE against the kit's IS). Not built yet:
+       step 4 (cell ``bias_reference`` and its table of reference current, 2 gm Z0 and
+       headroom). Until then bench ``input_op`` biases the input pair from an ideal PTAT
+       current (0.26 mA x T/300 K).
    * - DR2
      - A gate bias taken from a divider on VDD does not follow the NMOS threshold: an IF
        buffer at 0.58 VDD draws 0.44 mA at slow_cold and 5.04 mA at fast_hot (2.06 mA at
@@ -51,7 +55,13 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        VGS; sizing and prediction carry the cascode node's capacitance and loss.
      - Bench ``input_op`` prints the cascode ``vgs_min_v`` at the five corners
        (``signoff run``); ``tests/test_input_op.py::test_bench_vgs_matches_lone_device``.
-       fT against VGS tables: not built yet: step 2.
+       NMOS fT against VGS at 27 conditions: ``tables/nmos/`` (``make tables``), fT checked
+       against gm / (2 pi Cgg) and gm/ID against a two-point difference by
+       ``tests/test_nmos_table.py``; ``dibas findings`` (tested by
+       ``tests/test_findings.py``) answers the case: at VDS 0.5 V fT never reaches 48 GHz
+       at 125 C (at most 46.8 GHz), and at VDS = VDD, the AC-coupled cascode's, it needs
+       VGS 0.706 to 1.014 V, worst ss_125_1v08 (``doc/characterisation.md``). The sizing
+       that meets it is not built yet: step 4.
    * - DR4
      - With one input HBT at a quarter of its emitter area the differential input
        resistance is 2/(gm1 + gm2), about 160 ohm, and an idealised deck still gives Sdd11
@@ -124,7 +134,10 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
      - Input pair at 0.26 mA at 27 C, rising with absolute temperature, Nx = 4; the fT-peak
        study applies to the second stage and the buffers.
      - Bench ``input_op`` prints ``ic_ma`` at the five corners (``signoff run``). fT of the
-       pair at 0.26 mA: not built yet: step 2.
+       pair at 0.26 mA from ``tables/hbt/`` by ``dibas findings``: 70.2 GHz at tt, least
+       46.9 GHz at ss_125_1v08; at the PTAT current least 58.7 GHz
+       (``doc/characterisation.md``); the table's fT is checked against
+       gm / (2 pi (Cpi + Cmu)) at the pair's 1 mA/um^2 by ``tests/test_hbt_table.py``.
    * - DR11
      - The landed input stage with a stacked NMOS cascode (w 2 um, ng 2, gate at 1.05 V)
        leaves the input HBT at VCE 0.112 V at slow_hot to 0.258 V at fast_cold (0.185 V at

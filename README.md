@@ -17,6 +17,12 @@ pins, and its operating-point bench. Its sizes are written once, in `sizing/inpu
 `dibas apply` writes them into the schematic and the layout scripts read the same file. The
 design review's findings and what covers each are in `doc/design_review.rst`.
 
+DIBAS's device tables are built: npn13G2 by collector current density (Nx 1 and 4, fT, the
+capacitances, rb and the 24 GHz noise parameters), sg13_lv_nmos by VGS (gm/ID, fT, Cgg) and as
+a switch, and rppd, rsil and cap_cmim, at all 27 conditions (three processes, -40/27/125 C,
+1.08/1.2/1.32 V), committed under `tables/` with their generator. How they are made, their
+checks, figures and findings are in `doc/characterisation.md`.
+
 ## Set-up and use on a fresh machine
 
 Main job (makes the venv, netlists, layout, and signs off what exists):
@@ -27,7 +33,15 @@ Tests (makes the venv from `$PYTHON_EXE`, which has klayout, then runs pytest):
 
     make test
 
-`.ci/run` runs `make test`, builds netlists and GDS, runs
+Device tables at the 27 conditions (about 80 s on 8 cores; `JOBS=N` sets the workers), their
+figures, and the design review's questions answered from them:
+
+    make tables
+    make figures
+    .venv/bin/dibas findings
+
+`.ci/run` runs `make test` (which reruns the nine tt conditions and compares them with the
+committed tables), builds netlists and GDS, runs
 `signoff run signoff/frontend_diff.toml` and prints `signoff/pending`; it passes on
 SIGNOFF PASS or OPEN and fails otherwise.
 
@@ -38,6 +52,8 @@ SIGNOFF PASS or OPEN and fails otherwise.
   that failed is on the pending list.
 - ngspice 45, xschem, Magic and KLayout (its Python module in `$PYTHON_EXE`), with the
   ihp-sg13g2 kit under `$PDK_ROOT`.
+- Python packages, installed into `.venv` from PyPI by `make`: numpy, spicelib (runs
+  ngspice), pytest and matplotlib (the figures).
 
 ## Layout of the repository
 
@@ -49,7 +65,8 @@ SIGNOFF PASS or OPEN and fails otherwise.
 | `layout/` | Magic Tcl (devices) and klayout.db scripts (placement, wiring); `make gds` |
 | `benches/` | ngspice decks that signoff runs at every corner |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `dibas/` | the Python package (`dibas apply`, `dibas tcl`) |
+| `dibas/` | the Python package (`dibas apply`, `dibas tcl`, `dibas characterise`, `dibas findings`, `dibas figures`) |
+| `tables/` | device tables at the 27 conditions, written by `dibas characterise` (`make tables`) |
 | `doc/` | design notes and the review table `doc/design_review.rst` |
 | `studies/` | short simulations run once outside CI, each with its deck and result |
 | `tests/` | pytest; inputs that the project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` |
