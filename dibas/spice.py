@@ -38,16 +38,13 @@ CHATTER = [re.compile(p) for p in (
     r"^Using SPARSE 1\.3 as Direct Linear Solver$",
     r"^No\. of Data Rows : \d+$",
     r"^binary raw file \S+$",
-    r"^ASCII raw file \S+$",
-    r"^ Reference value : ",
+    # OSDI models announcing themselves (seen in signoff's logs of the same kit)
     r"^\s*PSP103VA(:| models) ",
     r"^\s*r3_cmc(:| models) ",
     r"^\s*mosvar(:| models) ",
     r"^\s*psp103(_nqs)?(:| models) ",
-    r"^ *(Noise|AC|DC|Operating point) analysis",
-    r"^\s*Total (analysis|elapsed) time",
     r"^ngspice-\d+ done$",
-    # convergence aids that finished; their failures still match ERROR
+    # convergence aids starting and finishing
     r"^Note: Starting (spice3 |true |dynamic )?gmin stepping$",
     r"^Note: (spice3 |true |dynamic )?gmin stepping completed$",
     r"^Note: Starting source stepping$",
