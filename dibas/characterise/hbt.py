@@ -1,10 +1,11 @@
 """npn13G2 by collector current density, at Nx = 1 and 4, over VCE, at one condition.
 
-Two ngspice runs per Nx. The first sweeps VBE at each VCE (one device per VCE on a shared base
-source) and gives Ic(VBE); the VBE of each target density is read off it, log-linear between
-sweep points, on the rising side of the sweep only. (Forcing the emitter current instead gave
-no operating point for a few hundred devices at once: Newton failed from every start tried.)
-The second run holds one group of devices at each (VCE, VBE) point, each on its own sources:
+Per Nx, one ngspice run sweeps VBE at each VCE (one device per VCE on a shared base source)
+and gives Ic(VBE); the VBE of each target density is read off it, log-linear between sweep
+points, on the rising side of the sweep only. (Forcing the emitter current instead gave no
+operating point for a few hundred devices at once: Newton failed from every start tried.)
+Then small-signal decks of CHUNK points each hold one group of devices at each (VCE, VBE)
+point, each on its own sources, and run op, one ac sweep and one noise analysis:
   - op: Ic and Ib;
   - ac at 100 MHz with the base driven (copy a) and with the collector driven (copy b): the
     Y parameters give gm = Re y21, go = Re y22, Cmu = -Im y12 / w, Cpi = Im y11 / w - Cmu and
@@ -55,8 +56,7 @@ VBE_SWEEP = (0.3, 1.25, 0.002)
 
 COLUMNS = ["condition", "process", "temp_c", "vdd_v", "nx", "vce_v", "jc_ma_um2", "ic_ma",
            "ib_ua", "beta", "vbe_v", "gm_ms", "go_us", "ft_ghz", "cpi_ff", "cmu_ff", "cout_ff",
-           "rb_ohm",
-           "nfmin_db", "rn_ohm_unit", "gopt_ms_unit", "bopt_ms_unit"]
+           "rb_ohm", "nfmin_db", "rn_ohm_unit", "gopt_ms_unit", "bopt_ms_unit"]
 
 
 def vce_grid(cond):
@@ -227,8 +227,9 @@ def _small_signal(cond, nx, points, starts, folder, kit):
             "vdd_v": cond.vdd, "nx": nx, "vce_v": vce,
             "jc_ma_um2": ic * 1e3 / (UNIT_UM2 * nx), "ic_ma": ic * 1e3, "ib_ua": ib * 1e6,
             "beta": ic / ib, "vbe_v": vbe_p, "gm_ms": y21.real * 1e3,
-            "go_us": y22.real * 1e6, "ft_ghz": F_FT * abs(h21) / 1e9, "cpi_ff": cpi * 1e15, "cmu_ff": cmu * 1e15,
-            "cout_ff": cout * 1e15, "rb_ohm": (1 / y11r).real, "nfmin_db": nfmin, "rn_ohm_unit": rn * nx,
+            "go_us": y22.real * 1e6, "ft_ghz": F_FT * abs(h21) / 1e9,
+            "cpi_ff": cpi * 1e15, "cmu_ff": cmu * 1e15, "cout_ff": cout * 1e15,
+            "rb_ohm": (1 / y11r).real, "nfmin_db": nfmin, "rn_ohm_unit": rn * nx,
             "gopt_ms_unit": gopt * 1e3 / nx, "bopt_ms_unit": bopt * 1e3 / nx,
         })
     return rows
