@@ -4,8 +4,13 @@ export PDK ?= ihp-sg13g2
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists gds signoff test tables figures
-all: signoff
+.PHONY: all inductors netlists gds extracted signoff test tables figures
+# DIBAS chooses the spirals first (their sizes feed the layout), then the flow signs off.
+all: inductors signoff
+
+# The front-end's spirals, the inductor2 subcircuit and the table in doc/inductors.md.
+inductors: .venv/stamp
+	$(PYTHON) -m dibas inductors
 
 # The venv takes klayout from the kit's Python ($PYTHON_EXE) through its system packages.
 # The stamp is a file of its own: touching .venv/bin/python would touch the link's target.
@@ -20,6 +25,15 @@ netlists: .venv/stamp
 gds: .venv/stamp
 	$(MAKE) -f layout/Makefile gds PY=$(PYTHON)
 
+# The netlists that cells with spirals sign off on (their `extracted`, DR9): Magic's extraction
+# of the twin without the spiral, wrapped with the spiral and its leads from the inductor model.
+extracted: gds
+	# A failed step must leave no older netlist for signoff to judge.
+	rm -f build/extracted/spiral_la_core.spice build/extracted/spiral_la.spice
+	signoff extract signoff/frontend_diff.toml spiral_la_core
+	$(PYTHON) extract/spiral_la.py sizing/spiral_la.toml build/gds/spiral_la.gds \
+		build/extracted/spiral_la_core.spice build/extracted/spiral_la.spice
+
 # Device tables at all 27 conditions (tables/), one worker a condition.
 tables: .venv/stamp
 	$(PYTHON) -m dibas characterise --conditions all --jobs $(JOBS)
@@ -29,7 +43,7 @@ figures: .venv/stamp
 	$(PYTHON) -m dibas figures --out doc/figures
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
-signoff: netlists gds
+signoff: netlists gds extracted
 	signoff run signoff/frontend_diff.toml
 
 test: .venv/stamp

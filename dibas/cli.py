@@ -4,6 +4,8 @@
     dibas tcl SIZING                                    sizes as a Tcl dict, for Magic
     dibas characterise [--conditions all|tt|NAME...] [--jobs N]   device tables (tables/)
     dibas figures [--tables tables] [--out doc/figures] [--note TEXT]   the tables' figures
+    dibas inductors [--models F] [--sizing F] [--doc F]   the spirals, their model and table
+    dibas check-spirals GDS NETLIST      each drawn spiral against its instance, shield, leads
 """
 
 import argparse
@@ -35,7 +37,19 @@ def main(argv=None):
                    "tables' command, from hbt/tt_27_1v20.csv)")
     f = sub.add_parser("findings", help="the cascode's VGS and the input pair's fT, per condition")
     f.add_argument("--tables", default="tables")
+    k = sub.add_parser("check-spirals", help="each drawn spiral against its netlist's "
+                       "inductor2 instance, with its shield and leads")
+    k.add_argument("gds")
+    k.add_argument("netlist")
+    i = sub.add_parser("inductors", help="choose the front-end's spirals; write the inductor2 "
+                       "model, sizing/inductors.toml and the table in doc/inductors.md")
+    i.add_argument("--models", default="models/inductors.spice")
+    i.add_argument("--sizing", default="sizing/inductors.toml")
+    i.add_argument("--doc", default="doc/inductors.md")
     args = p.parse_args(sys.argv[1:] if argv is None else argv)
+    if args.cmd == "check-spirals":
+        from dibas.check_spirals import main as check_spirals
+        return check_spirals(args.gds, args.netlist)
     if args.cmd == "apply":
         from dibas.apply import apply
         print(f"dibas apply: {apply(args.sizing, args.schematic, args.out)}")
@@ -55,6 +69,9 @@ def main(argv=None):
         note = args.note or figures.default_note(args.tables)
         for path in figures.draw(args.tables, args.out, note):
             print(f"dibas figures: {path}")
+    elif args.cmd == "inductors":
+        from dibas.inductors_cmd import run
+        run(args.models, args.sizing, args.doc)
     elif args.cmd == "findings":
         from dibas.findings import report
         print("\n".join(report(args.tables)))

@@ -124,7 +124,12 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
      - Winding, oxide-to-shield and lead capacitances of each spiral go into the
        extracted netlist as ordinary capacitors; the inductor subcircuit keeps only L
        and R.
-     - Not built yet: step 3 (the ratio on one spiral cell) and step 5 (whole extraction).
+     - Cell ``spiral_la`` in ``signoff run`` (2026-12-22): its netlist from ``make
+       extracted`` carries the winding and oxide capacitances as plain capacitors and holds
+       65.27 fF of wiring against Magic's 51.49 fF (ratio 1.27; ``doc/inductors.md``), and
+       pex passes. The model's capacitances are checked by ``tests/test_inductor.py``
+       (Sakurai and Tamaru by hand, self-resonance against the lumped formula), the wrapper
+       by ``tests/test_spiral_extract.py``. Not built yet: step 5 (whole extraction).
    * - DR10
      - A first-cut input current of 0.5 mA a side gives gm about 19 mS, an input resistance
        about 26 ohm and S11 about -10 dB at tt; the match needs about 0.26 mA, where Nx = 4
@@ -175,8 +180,14 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        through leads and rail to the differential AC ground, written into the extracted
        netlist and used when sizing retunes the loads; ``check-spirals`` lists every lead's
        length and width.
-     - Not built yet: step 3 (lead and rail L and R in DIBAS, ``check-spirals`` prints
-       leads) and step 5 (extracted netlist carries them).
+     - ``dibas.inductor.lead`` gives a lead's series L and R (checked by hand in
+       ``tests/test_inductor.py``); ``make extracted`` puts spiral_la's two 20 um leads into
+       its netlist, R as plain resistors (DC and skin parts) and L (11.5 pH) as the
+       ``inductor2`` instance's ``l_lead``, because signoff's pex refuses L elements
+       (``tests/test_inductor.py::test_the_leads_inductance_adds_in_the_subcircuit``);
+       ``dibas check-spirals`` prints each lead's length and width
+       (``tests/test_check_spirals.py``). Not built yet: rails (no cell has one) and step 5
+       (the whole extracted netlist).
    * - DR14
      - The spiral model's series R does not follow temperature, while TopMetal2's
        resistivity rises 3800 ppm/K (37 % from 27 to 125 C, 17 % where the skin effect sets
@@ -186,9 +197,11 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
      - The series R follows temperature; the TopMetal2 sheet resistance is a parameter
        (7.5 / 11 / 14.5 mohm/sq) used alike by the generated subcircuit and DIBAS (split
        into DC and skin parts by DR19).
-     - Not built yet: step 3 (inductor model with DC and skin parts of R over temperature;
-       Q at -40, 27 and 125 C against the closed-form values 18.5 / 16 / 13.7) and step 4
-       (pad check: 6.13 dB at 27 C, 7.09 dB at 125 C, see DR12).
+     - ``models/inductors.spice`` (``dibas inductors``): R in a DC part (tc1 3.8e-3) and a
+       skin part (square root of the resistivity), ``rs_tm2`` its sheet resistance;
+       ``tests/test_inductor.py`` checks Q at -40 and 125 C against 18.53 / 16 / 13.66 and
+       runs the subcircuit in ngspice at 27 and 125 C against the Python model (within 2 %).
+       Not built yet: step 4 (pad check: 6.13 dB at 27 C, 7.09 dB at 125 C, see DR12).
    * - DR15
      - A budget of 150 core-minutes finishes in about 75 minutes on 2 cores, while CI must
        end within 60 minutes.
@@ -238,9 +251,9 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        16 at 27 C, 13.7 at 125 C. The pad referred to 290 K reads 6.13 dB at 27 C and
        7.09 dB at 125 C (study ``studies/noise_source_temperature/``; the 6.11 and 7.07 dB
        quoted with the finding take F_sim - 1 as 2.98 instead of 3.00).
-     - Not built yet: step 3 (inductor model with DC and skin parts of R over temperature;
-       Q at -40, 27 and 125 C against the closed-form values 18.5 / 16 / 13.7) and step 4
-       (pad check: 6.13 dB at 27 C, 7.09 dB at 125 C).
+     - The same model and tests as DR14 (``tests/test_inductor.py``: skin-limited Q 16 at
+       27 C reads 13.66 at 125 C and 18.53 at -40 C; an all-DC R reads 16 / 1.372). Not
+       built yet: step 4 (pad check: 6.13 dB at 27 C, 7.09 dB at 125 C).
    * - DR20
      - With ``input_vbc`` allowed up to 0.5 V, a stacked 16 um cascode passes both headroom
        rows at every corner while its HBT sits at VCE 0.39 V and VBC +0.45 V at slow_cold,
@@ -265,3 +278,31 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        core-minutes, both on 2 cores.
      - ``.ci/run`` prints its wall time on every run. The 1 ns isolation bench: not built
        yet: step 4; the timed extracted transient and serial steps: not built yet: step 5.
+
+Findings from the project's own runs
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 7 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - cover
+   * - P1
+     - Mohan's closed forms read one- and two-turn square spirals 8 to 16 % above
+       Greenhouse's segment sum (which agrees with them within 6 % at four to eight turns
+       and with Grover's formula for one loop), so the model's L of la and lb (Greenhouse
+       -9.5 and -9.4 %) is probably about 9 % high and a tank sized with it tunes about
+       1.2 GHz above 24 GHz; the 10 % agreement rule leaves Lc and Ld only narrow spirals
+       (Q 6.5 and 13.0).
+     - high
+     - None yet: which estimate to size with needs an EM solve or a measurement, and no
+       field solver is installed on this machine. The model keeps the closed form (as the
+       plan says) and the rule; ``doc/inductors.md`` states the gap, and
+       ``unbuilt:cell:spirals`` in ``signoff/pending`` carries the Lc and Ld figures.
+     - ``tests/test_inductor.py::test_greenhouse_against_the_closed_forms_for_many_turns_and_grover_for_one``
+       and ``::test_a_spiral_whose_estimates_disagree_is_refused_and_one_inside_is_kept``;
+       the table and lines of ``dibas inductors`` in ``doc/inductors.md``.

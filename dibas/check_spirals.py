@@ -1,0 +1,686 @@
+"""dibas check-spirals GDS NETLIST: each drawn spiral against its netlist instance, and its shield.
+
+The kit's LVS deck reads a spiral's w, s and d within 5 % and does not compare nr_r at all, so a
+spiral drawn a turn off or a few grid steps off its model still passes LVS. This check reads the
+drawing itself and holds it to the netlist's `inductor2` instance within half the 5 nm grid.
+
+For every inductor marker (27/0 carrying an "inductor2" text on 63/0) in the flattened top cell:
+
+- Measure the TopMetal2 (and TopMetal1) inside the marker, turned so that the pins' marker edge
+  (27/2 with LA/LB on 27/25) is at the bottom. The centre is the middle of the outer turn (the
+  metal's bounding box: x from its sides, y a half span below its top). Rays from the centre to
+  the left, the right and the top cross each turn once: the crossings give the turns, the
+  innermost pair of side crossings gives the inner span d, and the innermost turn's top and
+  bottom (read just inside its inner corners) must give the same span, or it is not square.
+  No ray runs downwards: the lead side holds the loop's gap, the step between turns and the
+  underpass. Width: the narrowest (width check) and the widest (largest square that fits) of
+  all the metal inside the marker, so one widened or narrowed side is seen. Space: the least
+  gap in the TopMetal2 inside the marker (between turns, between the one-turn loop's ends,
+  between the leads) and each gap between turns along the rays.
+- Trace the nets at the LA and LB pins through the metal outside the markers (the deck's
+  topmetal2_con is TopMetal2 not marker) down to Activ, named by the metal labels (datatype 25);
+  the LA/LB texts on 27/25 name the spiral's terminals, not nets, and are not used as names.
+  The marker is paired with the netlist's `inductor2` instance whose first two nets are those.
+- Require a Metal1 shield under the marker: a share of the marker's area (SHIELD_SHARE), slotted
+  (no piece inside the marker wider than SHIELD_FINGER_MAX, and no Metal1 loop whose hole
+  overlaps the marker, wherever the loop closes), and every Metal1 piece inside the marker on
+  the net labelled VSS.
+- Print each lead: the TopMetal2 outside the marker that continues from each pin, its length
+  and width, so a lead that an extracted netlist leaves out is seen (DR13).
+
+Anything that cannot be read or measured is a failure, never a pass.
+"""
+
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+GRID = 0.005          # um, the kit's manufacturing grid
+TOLERANCE = GRID / 2  # um: a drawn w, s or d within half a grid step of the netlist's value
+
+# Share of the marker's area that the shield's Metal1 must cover. layout/spiral.py draws
+# 1 um fingers with 0.22 um slots and a 2 um frame, 0.79 to 0.82 of the marker for spirals of
+# 2 to 20 um turns, and refuses to draw one under 0.75 (its SHIELD_SHARE). The check asks a
+# little less than that floor, so that it holds every shield the layout may draw, but more
+# than a shield that lost one of its four sectors of fingers (0.62 to 0.65) or half of them
+# (0.43 to 0.51); a missing shield reads 0.
+SHIELD_SHARE = 0.70
+# Widest Metal1 piece allowed inside a marker (um). A slot stops the image current only
+# across it: inside one piece the spiral's field still drives an eddy loop whose loss grows
+# with the piece's width. The drawn shield's widest piece is its 2 um frame (twice a finger);
+# anything wider than the frame is a plate, not a comb.
+SHIELD_FINGER_MAX = 2.0
+# Under this share the Metal1 in a marker is no shield at all but a frame, the tie's end or
+# stray wiring (the drawn frame alone is about 11 % of the marker, one sector of fingers
+# about 18 %), and the failure says "no shield under" the spiral.
+SHIELD_NONE = 0.25
+SHIELD_NET = "VSS"
+
+# (layer, datatype) as the kit's LVS deck reads them.
+MARKER, PIN, PIN_TEXT, DEVICE_TEXT = (27, 0), (27, 2), (27, 25), (63, 0)
+ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
+M1, TM1, TV2, TM2 = (8, 0), (126, 0), (133, 0), (134, 0)
+# The conductors bottom to top, each with the cut to the next one above it.
+STACK = [("Activ", ACTIV, CONT), ("Metal1", M1, (19, 0)), ("Metal2", (10, 0), (29, 0)),
+         ("Metal3", (30, 0), (49, 0)), ("Metal4", (50, 0), (66, 0)),
+         ("Metal5", (67, 0), (125, 0)), ("TopMetal1", TM1, TV2), ("TopMetal2", TM2, None)]
+LABEL_DATATYPE = 25   # metal labels; Activ carries none
+
+# A probe this many database units deep just outside a pin finds the lead that leaves it.
+PROBE = 10
+
+
+class CheckError(Exception):
+    """An input that the check cannot read: the check fails."""
+
+
+def fmt(v):
+    """A length in um as the messages print it: 10.005, 10, 2.5."""
+    return f"{round(v, 4):.4f}".rstrip("0").rstrip(".")
+
+
+# ---- the netlist -------------------------------------------------------------------------
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+         "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.I)
+LENGTHS = ("w", "s", "d")   # metres in the netlist, um here
+PARAMETERS = LENGTHS + ("nr_r",)
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (f p n u m k meg g t); None if it is none."""
+    m = NUMBER.fullmatch(text.strip())
+    if not m:
+        return None
+    return float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
+
+
+@dataclass
+class Instance:
+    name: str
+    nets: list
+    where: str                       # FILE:LINE, for messages
+    size: dict = field(default_factory=dict)   # w, s, d in um; nr_r a whole number
+    errors: list = field(default_factory=list)
+
+
+def _logical_lines(text):
+    """(line number, text) of each logical line: '+' lines joined on, comments dropped."""
+    out = []
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue  # a comment may sit between a line and its continuation
+        # ngspice's inline comments: ';' anywhere, '$' after white space
+        line = re.split(r";|\s\$", line, maxsplit=1)[0].strip()
+        if line.startswith("+"):
+            if not out:
+                continue
+            out[-1] = (out[-1][0], out[-1][1] + " " + line[1:])
+        elif line:
+            out.append((n, line))
+    return out
+
+
+def read_instances(path):
+    """Every inductor2 instance in a SPICE netlist, with its sizes or what is wrong with them."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"netlist {path}: no such file")
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as e:
+        raise CheckError(f"netlist {path}: {e.strerror}")
+    found = []
+    for n, line in _logical_lines(text):
+        if line.lower() == ".end":
+            break
+        if not line[0] in "xX":
+            continue
+        tokens = re.sub(r"\s*=\s*", "=", line).split()
+        first = next((i for i, t in enumerate(tokens) if "=" in t), len(tokens))
+        positional, named = tokens[:first], tokens[first:]
+        if len(positional) < 2 or positional[-1].lower() != "inductor2":
+            continue
+        inst = Instance(positional[0], positional[1:-1], f"{path}:{n}")
+        found.append(inst)
+        if len(inst.nets) != 3:
+            inst.errors.append(f"{len(inst.nets)} nets, inductor2 takes three (LA LB SUB)")
+        given = {}
+        for t in named:
+            key, _, value = t.partition("=")
+            key = key.lower()
+            if "=" not in t or not key:
+                inst.errors.append(f"'{t}' among the parameters is no key=value")
+            elif key in given:
+                inst.errors.append(f"{key} given twice")
+            else:
+                given[key] = value
+        for key, value in given.items():
+            v = spice_number(value)
+            if key not in PARAMETERS + ("m",):
+                inst.errors.append(f"{key} is no parameter of inductor2 (w s d nr_r)")
+            elif v is None:
+                inst.errors.append(f"{key} = '{value}' is no number")
+            elif key == "m":
+                if v != 1:
+                    inst.errors.append(f"m = {value}: a drawn spiral is one device")
+            elif key == "nr_r":
+                if v != int(v) or v < 1:
+                    inst.errors.append(f"nr_r = {value} is no whole number of turns")
+                else:
+                    inst.size[key] = int(v)
+            elif not 0 < v < 1e-3:
+                # SPICE reads metres: 10 without a suffix is 10 m, not 10 um
+                inst.errors.append(f"{key} = {value} is {fmt(v * 1e6)} um, no spiral's size "
+                                   "(SPICE reads metres: write 10u)")
+            else:
+                inst.size[key] = v * 1e6
+        for key in PARAMETERS:
+            if key not in given:
+                inst.errors.append(f"no {key}")
+    return found
+
+
+# ---- the layout --------------------------------------------------------------------------
+
+def load(path):
+    """(layout, top cell) of a GDS; CheckError if it is missing, unreadable or has no one top."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"GDS {path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as e:
+        raise CheckError(f"GDS {path} cannot be read: {str(e).splitlines()[0]}")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"GDS {path} has {len(tops)} top cells; the check reads one")
+    return layout, tops[0]
+
+
+class Flat:
+    """The flattened top cell's polygons and texts by (layer, datatype)."""
+
+    def __init__(self, layout, top):
+        self.layout, self.top, self.dbu = layout, top, layout.dbu
+
+    def region(self, ld):
+        li = self.layout.find_layer(*ld)
+        r = db.Region() if li is None else db.Region(self.top.begin_shapes_rec(li))
+        return r.merged()
+
+    def texts(self, ld):
+        li = self.layout.find_layer(*ld)
+        if li is None:
+            return []
+        return [(t.string, t.position()) for t in db.Texts(self.top.begin_shapes_rec(li)).each()]
+
+    def um(self, v):
+        return v * self.dbu
+
+
+class Nets:
+    """Connectivity of the flattened cell from Activ to TopMetal2, the spiral metal cut out.
+
+    TopMetal2 and TopMetal1 inside markers are left out, as the kit's deck does (a spiral is
+    a device, not a wire between LA and LB). Activ is cut by GatPoly so that a transistor's
+    channel does not join its source and drain."""
+
+    def __init__(self, flat, markers):
+        self.flat = flat
+        work = db.Layout()
+        work.dbu = flat.dbu
+        cell = work.create_cell("flat")
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(work, cell, []))
+        self.layers, labels, cuts = {}, [], {}
+        for name, ld, cut in STACK:
+            r = flat.region(ld)
+            if ld == ACTIV:
+                r -= flat.region(GATPOLY)
+            if ld in (TM1, TM2):
+                r -= markers
+            li = work.layer()
+            cell.shapes(li).insert(r)
+            self.layers[ld] = l2n.make_polygon_layer(li, name)
+            if cut:
+                ci = work.layer()
+                cell.shapes(ci).insert(flat.region(cut))
+                cuts[ld] = l2n.make_polygon_layer(ci, f"{name}_cut")
+            if ld != ACTIV:
+                ti = work.layer()
+                texts = flat.texts((ld[0], LABEL_DATATYPE))
+                for s, p in texts:
+                    cell.shapes(ti).insert(db.Text(s, db.Trans(p)))
+                labels.append((ld, texts))
+                l2n.connect(self.layers[ld], l2n.make_text_layer(ti, f"{name}_label"))
+        for (_, below, cut), (_, above, _) in zip(STACK, STACK[1:]):
+            l2n.connect(self.layers[below])
+            l2n.connect(self.layers[below], cuts[below])
+            l2n.connect(cuts[below], self.layers[above])
+        l2n.connect(self.layers[TM2])
+        l2n.extract_netlist()
+        self.l2n = l2n
+        # names by net, from the labels themselves (klayout joins several names with commas)
+        self.names = {}
+        for ld, texts in labels:
+            for s, p in texts:
+                net = l2n.probe_net(self.layers[ld], p)
+                if net is not None:
+                    self.names.setdefault(net.cluster_id, set()).add(s)
+
+    def net_at(self, ld, point):
+        """(net id, its label names) at a point on a conductor; (None, set()) if none."""
+        net = self.l2n.probe_net(self.layers[ld], point)
+        if net is None:
+            return None, set()
+        return net.cluster_id, self.names.get(net.cluster_id, set())
+
+
+def inner_point(polygon):
+    """A point inside a polygon: the vertex mean of its first trapezoid (a convex piece)."""
+    piece = polygon.decompose_trapezoids()[0]
+    pts = list(piece.each_point())
+    return db.Point(sum(p.x for p in pts) // len(pts), sum(p.y for p in pts) // len(pts))
+
+
+# Turns that bring a marker side to the bottom: (x, y) -> rotated by 90 degrees n times.
+TO_BOTTOM = {"bottom": db.Trans.R0, "left": db.Trans.R90, "top": db.Trans.R180,
+             "right": db.Trans.R270}
+
+
+@dataclass
+class Pin:
+    name: str
+    box: db.Box
+    side: str = None
+
+
+@dataclass
+class DrawnSpiral:
+    marker: db.Box
+    place: str
+    pins: dict = field(default_factory=dict)    # LA/LB -> Pin
+    nets: dict = field(default_factory=dict)    # LA/LB -> (net id, names)
+    leads: list = field(default_factory=list)   # (pin name, text)
+    drawn: dict = None                          # measured w, s, d (um) and nr_r
+    problems: list = field(default_factory=list)
+    shield: str = None
+    instance: Instance = None
+
+    @property
+    def label(self):
+        return self.instance.name if self.instance else f"spiral {self.place}"
+
+    @property
+    def tail(self):
+        """The place after a named spiral's message (an unnamed one begins with it)."""
+        return f" {self.place}" if self.instance else ""
+
+
+def find_markers(flat):
+    """The inductor2 markers (boxes) and the problems of any other 27/0 shape."""
+    texts = [(s, p) for s, p in flat.texts(DEVICE_TEXT) if s.lower().startswith("inductor2")]
+    spirals, problems = [], []
+    # left to right, then bottom to top, so that the report reads the same every run
+    for poly in sorted(flat.region(MARKER).each(), key=lambda q: (q.bbox().left, q.bbox().bottom)):
+        box = poly.bbox()
+        c = box.center()
+        place = f"(marker centred at {fmt(flat.um(c.x))}, {fmt(flat.um(c.y))} um)"
+        inside = [s for s, p in texts if poly.inside(p)]
+        if not inside:
+            problems.append(f"27/0 marker {place} carries no 'inductor2' text on 63/0: "
+                            "an inductor that this check cannot measure")
+            continue
+        if not poly.is_box():
+            problems.append(f"inductor2 marker {place} is no rectangle: not measured")
+            continue
+        spirals.append(DrawnSpiral(box, place))
+    return spirals, problems
+
+
+def find_pins(spiral, pins, pin_texts):
+    """LA and LB pins of a marker: 27/2 shapes touching its edge, named by 27/25 texts."""
+    m = spiral.marker
+    for poly in pins.each():
+        box = poly.bbox()
+        if not m.contains(box.center()):
+            continue
+        names = {s.upper() for s, p in pin_texts if box.contains(p)} & {"LA", "LB"}
+        if len(names) != 1:
+            continue
+        name = names.pop()
+        if name in spiral.pins:
+            spiral.problems.append(f"two {name} pins")
+            continue
+        # the deck takes a pin that reaches the marker's edge (it may stick out past it)
+        reach = (("bottom", box.bottom <= m.bottom), ("top", box.top >= m.top),
+                 ("left", box.left <= m.left), ("right", box.right >= m.right))
+        sides = [s for s, on in reach if on]
+        if len(sides) != 1:
+            spiral.problems.append(f"{name} pin is not on one edge of the marker")
+            continue
+        spiral.pins[name] = Pin(name, box, sides[0])
+    for name in ("LA", "LB"):
+        if name not in spiral.pins:
+            spiral.problems.append(f"no {name} pin (27/2 at the marker's edge with text {name} "
+                                   "on 27/25)")
+    if len(spiral.pins) == 2 and spiral.pins["LA"].side != spiral.pins["LB"].side:
+        spiral.problems.append("LA and LB pins sit on different edges of the marker")
+
+
+def outside_probe(marker, pin):
+    """A thin box just outside the marker across a pin."""
+    b, m = pin.box, marker
+    if pin.side == "bottom":
+        return db.Box(b.left, m.bottom - PROBE, b.right, m.bottom)
+    if pin.side == "top":
+        return db.Box(b.left, m.top, b.right, m.top + PROBE)
+    if pin.side == "left":
+        return db.Box(m.left - PROBE, b.bottom, m.left, b.top)
+    return db.Box(m.right, b.bottom, m.right + PROBE, b.top)
+
+
+def trace_leads(spiral, flat, nets, tm2_wire):
+    """Each pin's net and the TopMetal2 lead that continues from it outside the marker."""
+    for name in ("LA", "LB"):
+        pin = spiral.pins.get(name)
+        if pin is None:
+            continue
+        probe = db.Region(outside_probe(spiral.marker, pin))
+        crossing = (tm2_wire & probe).merged()
+        if crossing.is_empty():
+            spiral.leads.append((name, "none: no TopMetal2 leaves the marker there"))
+            spiral.problems.append(f"no TopMetal2 lead leaves the {name} pin, so its net is "
+                                   "unknown")
+            continue
+        piece = tm2_wire.interacting(crossing)
+        cb = crossing.bbox()
+        width = flat.um(cb.width() if pin.side in ("bottom", "top") else cb.height())
+        length = flat.um(flat.um(piece.area())) / width
+        bb = piece.bbox()
+        if piece.count() == 1 and list(piece.each())[0].is_box():
+            text = f"TopMetal2 {length:.2f} um x {width:.2f} um"
+        else:
+            text = (f"TopMetal2 {length:.2f} um x {width:.2f} um (not a straight bar: length is "
+                    f"area / width, over {flat.um(bb.width()):.2f} x "
+                    f"{flat.um(bb.height()):.2f} um)")
+        spiral.leads.append((name, text))
+        spiral.nets[name] = nets.net_at(TM2, inner_point(list(crossing.each())[0]))
+
+
+# ---- measuring the drawn spiral ----------------------------------------------------------
+
+def intervals(region, axis):
+    """Sorted (low, high) extents along x (axis 0) or y (axis 1) of a region's pieces."""
+    out = []
+    for p in region.merged().each():
+        b = p.bbox()
+        out.append((b.left, b.right) if axis == 0 else (b.bottom, b.top))
+    return sorted(out)
+
+
+class Unmeasurable(Exception):
+    """A drawing that the rays cannot read: the check fails with the reason."""
+
+
+def widest(region):
+    """Side of the largest square that fits in the region (dbu): its widest piece.
+
+    At twice the scale every width is even, and a region erodes to nothing by e exactly when
+    nothing in it is over 2 e wide, so the least such e is the width at the unit scale."""
+    doubled = region.transformed(db.ICplxTrans(2.0))
+    lo, hi = 0, max(region.bbox().width(), region.bbox().height())
+    while hi - lo > 1:
+        e = (lo + hi) // 2
+        if doubled.sized(-e).is_empty():
+            hi = e
+        else:
+            lo = e
+    return hi
+
+
+def narrowest(region):
+    """Least distance between facing edges inside the region (dbu)."""
+    big = max(region.bbox().width(), region.bbox().height()) + 1
+    pairs = region.width_check(big, metrics=db.Metrics.Projection)
+    return min((ep.distance() for ep in pairs.each()), default=None)
+
+
+def measure(tm2, tm1):
+    """Turns, width, spaces and inner span (dbu) of a spiral whose leads leave downwards."""
+    if tm2.is_empty():
+        raise Unmeasurable("no TopMetal2 inside the marker")
+    for layer, r in (("TopMetal2", tm2), ("TopMetal1", tm1)):
+        if any(e.dx() and e.dy() for e in r.edges().each()):
+            raise Unmeasurable(f"{layer} inside the marker is not Manhattan; only square "
+                               "spirals are measured")
+    bb = tm2.bbox()
+    span = bb.width()
+    cx, cy = (bb.left + bb.right) // 2, bb.top - span // 2
+    row = intervals(tm2 & db.Region(db.Box(bb.left, cy, bb.right, cy + 1)), 0)
+    left = [iv for iv in row if iv[1] <= cx]
+    right = [iv for iv in row if iv[0] > cx]
+    up = intervals(tm2 & db.Region(db.Box(cx, cy, cx + 1, bb.top)), 1)
+    if len(left) + len(right) != len(row) or (up and up[0][0] <= cy):
+        raise Unmeasurable("TopMetal2 covers the spiral's centre")
+    if not (len(left) == len(right) == len(up)) or not left:
+        raise Unmeasurable(f"the turns cannot be counted: rays from the centre cross "
+                           f"{len(left)} sides to the left, {len(right)} to the right and "
+                           f"{len(up)} above")
+    x_in, x_out = left[-1][1], right[0][0]
+    bottoms = []
+    for x in (x_in, x_out - 1):   # just inside the innermost turn's lower corners
+        below = intervals(tm2 & db.Region(db.Box(x, bb.bottom, x + 1, cy)), 1)
+        if not below:
+            raise Unmeasurable("the innermost turn has no lower side at its corner")
+        bottoms.append(below[-1][1])
+    d_x = x_out - x_in
+    d_y = {up[0][0] - b for b in bottoms}
+    gaps = [b[0] - a[1] for ivs in (left, right, up) for a, b in zip(ivs, ivs[1:])]
+    least = min((ep.distance() for ep in
+                 tm2.space_check(span + 1, metrics=db.Metrics.Projection).each()), default=None)
+    metal = [r for r in (tm2, tm1) if not r.is_empty()]
+    return {"nr_r": len(up), "d": d_x, "d_y": sorted(d_y),
+            "narrowest": min(v for v in map(narrowest, metal) if v is not None),
+            "widest": max(widest(r) for r in metal),
+            "least_gap": least, "gaps": gaps}
+
+
+def measure_spiral(spiral, flat, tm2_all, tm1_all):
+    """Measure a marker's metal turned so that its pins' edge is at the bottom, in um."""
+    side = spiral.pins["LA"].side
+    t = db.Trans(TO_BOTTOM[side])
+    box = db.Region(spiral.marker)
+    try:
+        m = measure((tm2_all & box).transformed(t).merged(),
+                    (tm1_all & box).transformed(t).merged())
+    except Unmeasurable as e:
+        spiral.problems.append(f"not measured: {e}")
+        return
+    um = flat.um
+    spiral.drawn = {"w": (um(m["narrowest"]), um(m["widest"])), "d": um(m["d"]),
+                    "d_y": [um(v) for v in m["d_y"]], "nr_r": m["nr_r"],
+                    "s": ([] if m["least_gap"] is None else [um(m["least_gap"])])
+                    + [um(g) for g in m["gaps"]]}
+
+
+# ---- the shield --------------------------------------------------------------------------
+
+def check_shield(spiral, flat, nets, m1_all):
+    """The Metal1 under a marker: its share, its widest piece, its loops and its net."""
+    box = db.Region(spiral.marker)
+    under = (m1_all & box).merged()
+    if under.is_empty():
+        spiral.problems.append("no shield under the spiral: no Metal1 inside the marker")
+        return
+    share = under.area() / box.area()
+    wide = flat.um(widest(under))
+    loops = [p for p in m1_all.interacting(box).each() if p.holes() and any(
+        not (db.Region(db.Polygon(list(p.each_point_hole(i)))) & box).is_empty()
+        for i in range(p.holes()))]
+    floating = []
+    for piece in under.each():
+        net, names = nets.net_at(M1, inner_point(piece))
+        if SHIELD_NET.lower() not in {n.lower() for n in names}:
+            c = piece.bbox().center()
+            floating.append(f"{fmt(flat.um(c.x))}, {fmt(flat.um(c.y))} um "
+                            f"({'on ' + ','.join(sorted(names)) if names else 'unlabelled net'})")
+    if share < SHIELD_SHARE:
+        what = "no shield under the spiral: Metal1" if share < SHIELD_NONE else "shield"
+        spiral.problems.append(f"{what} covers {100 * share:.1f} % of the marker, at least "
+                               f"{100 * SHIELD_SHARE:.0f} % asked")
+    if wide > SHIELD_FINGER_MAX + TOLERANCE:
+        spiral.problems.append(f"shield not slotted: Metal1 {fmt(wide)} um wide under the "
+                               f"spiral, fingers of at most {fmt(SHIELD_FINGER_MAX)} um asked")
+    for p in loops:
+        c = p.bbox().center()
+        spiral.problems.append(f"shield not slotted: a closed Metal1 loop (the piece centred "
+                               f"at {fmt(flat.um(c.x))}, {fmt(flat.um(c.y))} um has a hole "
+                               "under the spiral, round which an eddy current runs)")
+    for where in floating:
+        spiral.problems.append(f"shield piece at {where} is not joined to {SHIELD_NET}")
+    spiral.shield = (f"shield {100 * share:.1f} % of the marker (at least "
+                     f"{100 * SHIELD_SHARE:.0f} %), widest Metal1 {fmt(wide)} um (at most "
+                     f"{fmt(SHIELD_FINGER_MAX)}), {len(loops)} loops, "
+                     f"{under.count() - len(floating)} of {under.count()} pieces on {SHIELD_NET}")
+
+
+# ---- pairing and comparing ---------------------------------------------------------------
+
+def pair(spirals, instances):
+    """Give each spiral the instance whose first two nets are its LA and LB nets."""
+    problems, taken = [], {}
+    for sp in spirals:
+        if len(sp.nets) != 2:
+            continue   # a pin without a lead was reported already
+        la, lb = ({n.lower() for n in sp.nets[k][1]} for k in ("LA", "LB"))
+        if not la or not lb:
+            which = " and ".join(k for k in ("LA", "LB") if not sp.nets[k][1])
+            sp.problems.append(f"the net at {which} carries no label (metal text on datatype "
+                               "25), so no netlist instance can be paired with it")
+            continue
+        match = [i for i in instances if len(i.nets) >= 2 and i.nets[0].lower() in la
+                 and i.nets[1].lower() in lb]
+        shown = ", ".join(f"{k} on {'/'.join(sorted(sp.nets[k][1]))}" for k in ("LA", "LB"))
+        if not match:
+            turned = [i.name for i in instances if len(i.nets) >= 2 and
+                      i.nets[0].lower() in lb and i.nets[1].lower() in la]
+            hint = f" ({', '.join(turned)} joins them the other way round)" if turned else ""
+            sp.problems.append(f"no inductor2 instance in the netlist has {shown}{hint}")
+        elif len(match) > 1:
+            sp.problems.append(f"{len(match)} inductor2 instances have {shown}: "
+                               f"{', '.join(i.name for i in match)}")
+        else:
+            sp.instance = match[0]
+            taken.setdefault(match[0].name, []).append(sp)
+    for name, sps in taken.items():
+        if len(sps) > 1:
+            problems.append(f"{name} is paired with {len(sps)} drawn spirals: "
+                            f"{', '.join(s.place for s in sps)}")
+    paired = {id(sp.instance) for sp in spirals if sp.instance}
+    for inst in instances:
+        if id(inst) not in paired:
+            problems.append(f"{inst.name} ({inst.where}): no drawn spiral has its nets "
+                            f"{' '.join(inst.nets[:2])} at LA and LB")
+    return problems
+
+
+def off(drawn, asked):
+    """Whether a drawn length misses the asked one by more than half a grid step."""
+    return abs(drawn - asked) > TOLERANCE + 1e-9
+
+
+def compare(sp):
+    """The paired instance's problems, or each drawn size that misses its netlist value."""
+    inst, got = sp.instance, sp.drawn
+    for e in inst.errors:
+        sp.problems.append(f"netlist {inst.where}: {e}")
+    if inst.errors or got is None:
+        return
+    size = inst.size
+    if got["nr_r"] != size["nr_r"]:
+        sp.problems.append(f"drawn nr_r {got['nr_r']}, netlist {size['nr_r']}")
+    # the drawn value farthest from the netlist's, so a wider and a narrower side both show
+    for key, values in (("w", got["w"]), ("s", got["s"]), ("d", [got["d"]] + got["d_y"])):
+        if not values:
+            sp.problems.append(f"no {key} could be measured")
+            continue
+        worst = max(values, key=lambda v: abs(v - size[key]))
+        if off(worst, size[key]):
+            sp.problems.append(f"drawn {key} {fmt(worst)} um, netlist {fmt(size[key])} um")
+
+
+def check(gds, netlist):
+    """(report lines, problems, number of spirals) of a GDS against a netlist; CheckError if
+    either cannot be read."""
+    errors = []
+    instances = layout = None
+    try:
+        instances = read_instances(netlist)
+    except CheckError as e:
+        errors.append(str(e))
+    try:
+        layout, top = load(gds)
+    except CheckError as e:
+        errors.append(str(e))
+    if errors:
+        raise CheckError("; ".join(errors))
+    flat = Flat(layout, top)
+    spirals, problems = find_markers(flat)
+    if not spirals:
+        problems.append(f"no inductor2 marker (27/0 with an 'inductor2' text on 63/0) in {gds}")
+    if not instances:
+        problems.append(f"no inductor2 instance in {netlist}")
+    markers = flat.region(MARKER)
+    nets = Nets(flat, markers)
+    tm2, tm1, m1 = flat.region(TM2), flat.region(TM1), flat.region(M1)
+    pins, pin_texts = flat.region(PIN), flat.texts(PIN_TEXT)
+    for sp in spirals:
+        find_pins(sp, pins, pin_texts)
+        trace_leads(sp, flat, nets, tm2 - markers)
+        if "LA" in sp.pins and "LB" in sp.pins and sp.pins["LA"].side == sp.pins["LB"].side:
+            measure_spiral(sp, flat, tm2, tm1)
+        check_shield(sp, flat, nets, m1)
+    problems += pair(spirals, instances or [])
+    lines = []
+    for sp in spirals:
+        if sp.instance:
+            compare(sp)
+        g = sp.drawn
+        if g:
+            lo, hi = g["w"]
+            w = fmt(lo) if not off(lo, hi) else f"{fmt(lo)} to {fmt(hi)}"
+            gap = fmt(min(g["s"])) if g["s"] else "?"
+            lines.append(f"{sp.label}: drawn w {w} um, s {gap} um, d {fmt(g['d'])} um, "
+                         f"nr_r {g['nr_r']}{sp.tail}")
+        if sp.shield:
+            lines.append(f"{sp.label}: {sp.shield}")
+        for name, text in sp.leads:
+            lines.append(f"{sp.label} {name} lead: {text}")
+        problems += [f"{sp.label}: {p}{sp.tail}" for p in sp.problems]
+    return lines, problems, len(spirals)
+
+
+def main(gds, netlist):
+    """Exit status of the check: 0 only when every spiral matches its instance and has its
+    shield. The report goes to stdout, each failure to stderr."""
+    try:
+        lines, problems, count = check(gds, netlist)
+    except CheckError as e:
+        print(f"dibas check-spirals: FAIL: {e}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    for p in problems:
+        print(f"dibas check-spirals: FAIL: {p}", file=sys.stderr)
+    if problems:
+        return 1
+    print(f"dibas check-spirals: {count} spiral(s) match their netlist instances and have "
+          "their shields")
+    return 0

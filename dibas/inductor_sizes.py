@@ -1,0 +1,115 @@
+"""The front-end's spirals: each of the reference's four differential inductors becomes a pair of
+single-ended spirals of half its value, and DIBAS picks the turns, width, space and inner span.
+
+Reference: *Two 24 GHz Receiver Front-ends in 130-nm CMOS using SOP Technology*, Table I
+(La 300, Lb 410, Lc 490, Ld 610 pH differential; Q 16.4 to 23.5; 2, 2, 2, 3 turns).
+
+For each target the search runs over one and two turns (dibas/spiral.py draws no more), widths
+and spaces on a grid, solves the inner span d for the target L (the model's L rises with d),
+puts d on the drawing step, and ranks what is left by the port's Q at 24 GHz (L, R, the
+winding and shield capacitances). Refused before ranking: a spiral whose Greenhouse sum and
+closed form disagree by more than 10 %, and one whose self-resonance is under 2.5 x 24 GHz.
+"""
+
+import math
+
+from dibas import inductor as ind
+from dibas.spiral import STEP, Spiral, SpiralError
+
+# (name, single-ended target in pH, the reference's differential L, Q and turns)
+TARGETS = [("la", 150.0, 300, 16.4, 2), ("lb", 205.0, 410, 18.8, 2),
+           ("lc", 245.0, 490, 20.2, 2), ("ld", 305.0, 610, 23.5, 3)]
+WIDTHS = [2.0 + 0.5 * i for i in range(37)]        # 2 to 20 um
+SPACES = [2.0 + 0.5 * i for i in range(13)]        # 2 to 8 um
+D_MAX = 1000.0
+
+
+def span_for(target_ph, n, w, s):
+    """The inner span on the drawing step whose model L is nearest the target, or None when
+    even the largest span is short of it or the smallest span already passes it. The search
+    runs over whole steps, so every span tried is drawable."""
+    def l_of(k):
+        return ind.model(Spiral(w, s, round(k * STEP, 6), n), check=False).l_ph
+    lo = math.ceil(Spiral(w, s, D_MAX, n).d_min / STEP - 1e-9)
+    hi = round(D_MAX / STEP)
+    if l_of(lo) > target_ph or l_of(hi) < target_ph:
+        return None
+    while hi - lo > 1:           # l_of(lo) <= target < l_of(hi)
+        mid = (lo + hi) // 2
+        lo, hi = (mid, hi) if l_of(mid) <= target_ph else (lo, mid)
+    k = min((lo, hi), key=lambda k: abs(l_of(k) - target_ph))
+    return round(k * STEP, 6)
+
+
+def candidates(target_ph, f=ind.F0):
+    """Every grid point with its model, or the reason it was refused."""
+    out = []
+    for n in (1, 2):
+        for w in WIDTHS:
+            for s in SPACES:
+                if n == 1 and s != SPACES[0]:
+                    continue   # one turn: s is only the gap between the leads
+                d = span_for(target_ph, n, w, s)
+                if d is None:
+                    continue
+                sp = Spiral(w, s, d, n)
+                try:
+                    m = ind.model(sp)
+                except ind.InductorError as e:
+                    out.append((sp, None, str(e)))
+                    continue
+                srf = m.srf_ghz()
+                if srf < ind.SRF_RATIO * f / 1e9:
+                    out.append((sp, m, f"self-resonance {srf:.1f} GHz under "
+                                       f"{ind.SRF_RATIO:g} x {f / 1e9:g} GHz"))
+                    continue
+                out.append((sp, m, None))
+    return out
+
+
+def choose(target_ph):
+    """(best spiral's model, count kept, count refused, one line per refusal kind)."""
+    cands = candidates(target_ph)
+    kept = [(sp, m) for sp, m, why in cands if why is None]
+    refused = [why for sp, m, why in cands if why is not None]
+    if not kept:
+        raise SpiralError(f"inductor {target_ph:g} pH: no spiral passes "
+                          f"({len(refused)} refused)")
+    best = max(kept, key=lambda c: c[1].q_port())
+    return best[1], len(kept), refused
+
+
+def reason(m, kept, refused):
+    """The one-line reason for a choice."""
+    greenhouse = sum(1 for r in refused if "Greenhouse" in r)
+    srf = len(refused) - greenhouse
+    return (f"highest port Q at 24 GHz ({m.q_port():.1f}) of {kept} spirals kept; "
+            f"{greenhouse} refused as Greenhouse disagrees by over 10 %, "
+            f"{srf} as self-resonance is under 60 GHz")
+
+
+def table(models):
+    """Markdown rows: the chosen spiral of each inductor with its figures at 24 GHz."""
+    rows = ["| coil | target pH | w um | s um | d um | turns | L pH | Greenhouse pH | R ohm | "
+            "Q | port Q | Q at -40 / 125 C | Q at 7.5 / 14.5 mohm/sq | SRF GHz | marker um^2 |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (name, target, *_), m in zip(TARGETS, models):
+        sp = m.spiral
+        lo, hi = ind.RS_TM2_RANGE[0], ind.RS_TM2_RANGE[2]
+        rows.append(
+            f"| {name} | {target:g} | {sp.w:g} | {sp.s:g} | {sp.d:g} | {sp.nr_r} | {m.l_ph:.1f} | "
+            f"{m.l_greenhouse_ph:.1f} | {m.r_ohm():.3f} | {m.q():.1f} | {m.q_port():.1f} | "
+            f"{m.q(-40):.1f} / {m.q(125):.1f} | {m.q(rs_tm2=lo):.1f} / {m.q(rs_tm2=hi):.1f} | "
+            f"{m.srf_ghz():.0f} | {m.area_um2:.0f} |")
+    return rows
+
+
+def sizing_toml(models, command):
+    lines = [f"# The front-end's spirals, one single-ended spiral a side. Generated by `{command}`",
+             "# (dibas/inductor_sizes.py); do not edit. Lengths in um.", ""]
+    for (name, target, ref_l, ref_q, ref_turns), m in zip(TARGETS, models):
+        sp = m.spiral
+        lines += [f"[{name}]", f"target_ph = {target}",
+                  f"# reference: {ref_l} pH differential, Q {ref_q}, {ref_turns} turns (Table I)",
+                  f"w = {sp.w}", f"s = {sp.s}", f"d = {sp.d}", f"nr_r = {sp.nr_r}", ""]
+    return "\n".join(lines)

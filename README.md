@@ -23,9 +23,21 @@ a switch, and rppd, rsil and cap_cmim, at all 27 conditions (three processes, -4
 1.08/1.2/1.32 V), committed under `tables/` with their generator. How they are made, their
 checks, figures and findings are in `doc/characterisation.md`.
 
+The inductors are the project's own: square TopMetal2 spirals of one or two turns over a
+slotted Metal1 shield (`dibas/spiral.py`, drawn by `layout/spiral.py`), a lumped model with
+its stated Q at 24 GHz (`dibas/inductor.py`; subcircuit `models/inductors.spice`, L and R only,
+R in a DC and a skin part that follow temperature and the TopMetal2 sheet resistance), the
+front-end's four coils chosen by `dibas inductors` (`sizing/inductors.toml`), and
+`dibas check-spirals GDS NETLIST`, which holds each drawn spiral to its netlist instance and
+its shield and prints its leads. The test cell `spiral_la` (one spiral of la) passes DRC, LVS
+through the kit's KLayout deck, and pex on the netlist that `make extracted` builds (Magic's
+extraction without the spiral, plus the model's spiral, capacitances and leads). See
+`doc/inductors.md`.
+
 ## Set-up and use on a fresh machine
 
-Main job (makes the venv, netlists, layout, and signs off what exists):
+Main job (makes the venv; DIBAS chooses the spirals and writes their model; then netlists,
+layout, the extracted netlists of cells with spirals, and the sign-off of what exists):
 
     make
 
@@ -41,7 +53,7 @@ figures, and the design review's questions answered from them:
     .venv/bin/dibas findings
 
 `.ci/run` runs `make test` (which reruns the nine tt conditions and compares them with the
-committed tables), builds netlists and GDS, runs
+committed tables), builds netlists, GDS and the extracted netlists (`make extracted`), runs
 `signoff run signoff/frontend_diff.toml` and prints `signoff/pending`; it passes on
 SIGNOFF PASS or OPEN and fails otherwise.
 
@@ -62,10 +74,12 @@ SIGNOFF PASS or OPEN and fails otherwise.
 | `sizing/` | device sizes, the one place each is written, with the instances that take them |
 | `xschem/` | schematics and symbols; `make netlists` runs `dibas apply`, then xschem writes `cells/` |
 | `cells/` | SPICE netlists that LVS and the benches use (written by xschem, committed) |
-| `layout/` | Magic Tcl (devices) and klayout.db scripts (placement, wiring); `make gds` |
+| `layout/` | Magic Tcl (devices) and klayout.db scripts (placement, wiring, spirals); `make gds` |
+| `extract/` | the netlists that cells with spirals sign off on; `make extracted` |
+| `models/` | the `inductor2` subcircuit, written by `dibas inductors` |
 | `benches/` | ngspice decks that signoff runs at every corner |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `dibas/` | the Python package (`dibas apply`, `dibas tcl`, `dibas characterise`, `dibas findings`, `dibas figures`) |
+| `dibas/` | the Python package (`dibas apply`, `dibas tcl`, `dibas characterise`, `dibas findings`, `dibas figures`, `dibas inductors`, `dibas check-spirals`) |
 | `tables/` | device tables at the 27 conditions, written by `dibas characterise` (`make tables`) |
 | `doc/` | design notes and the review table `doc/design_review.rst` |
 | `studies/` | short simulations run once outside CI, each with its deck and result |
