@@ -292,6 +292,7 @@ def lead(length_um, width_um, temp=T_NOM, rs_tm2=RS_TM2, height_um=11.23):
     k = rs_tm2 / RS_TM2 * (1 + TC1 * (temp - T_NOM))
     return {"l_ph": self_ph(length_um, width_um, t),
             "r_ohm": r_dc * k + (r_ac - r_dc) * math.sqrt(k),
+            "r_dc_ohm": r_dc, "r_skin_ohm": r_ac - r_dc,   # the two parts at 27 C and target
             "c_ff": length_um * line_over_plane_ff_per_um(width_um, t, height_um)}
 
 

@@ -128,7 +128,8 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        extracted`` carries the winding and oxide capacitances as plain capacitors and holds
        65.27 fF of wiring against Magic's 51.49 fF (ratio 1.27; ``doc/inductors.md``), and
        pex passes. The model's capacitances are checked by ``tests/test_inductor.py``
-       (Sakurai and Tamaru by hand, self-resonance against the lumped formula), the wrapper
+       (Sakurai and Tamaru's expression evaluated step by step, self-resonance against the
+       lumped formula), the wrapper
        by ``tests/test_spiral_extract.py``. Not built yet: step 5 (whole extraction).
    * - DR10
      - A first-cut input current of 0.5 mA a side gives gm about 19 mS, an input resistance
@@ -180,10 +181,11 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        through leads and rail to the differential AC ground, written into the extracted
        netlist and used when sizing retunes the loads; ``check-spirals`` lists every lead's
        length and width.
-     - ``dibas.inductor.lead`` gives a lead's series L and R (checked by hand in
-       ``tests/test_inductor.py``); ``make extracted`` puts spiral_la's two 20 um leads into
-       its netlist, R as plain resistors (DC and skin parts) and L (11.5 pH) as the
-       ``inductor2`` instance's ``l_lead``, because signoff's pex refuses L elements
+     - ``dibas.inductor.lead`` gives a lead's series L and R (checked against its
+       expressions worked step by step in ``tests/test_inductor.py``); ``make extracted``
+       puts spiral_la's two 20 um leads into its netlist, R as plain resistors (DC and skin
+       parts) and L (11.5 pH) as the ``inductor2`` instance's ``l_lead``, because signoff's
+       pex refuses L elements
        (``tests/test_inductor.py::test_the_leads_inductance_adds_in_the_subcircuit``);
        ``dibas check-spirals`` prints each lead's length and width
        (``tests/test_check_spirals.py``). Not built yet: rails (no cell has one) and step 5

@@ -23,9 +23,8 @@ inductor element ("LLA is no kit device, resistor or capacitor"), the same insid
 defined in the netlist, and the instance of a subcircuit that only an included file defines
 ("XLA has 2 nodes, and lead_tm2 is not defined"); it takes extra parameters on the inductor2
 instance. So the leads' L goes
-to XL1 as the parameter L_LEAD_PARAM (henry, both leads together) when the model's inductor2
-declares it; while it does not, the netlist says that it lacks the leads' L and this script
-prints so (DR13 unmet).
+to XL1 as the parameter L_LEAD_PARAM (henry, both leads together), which the model's inductor2
+adds to its L; a model file whose inductor2 lacks it stops the script.
 
 Usage (from the project root):
   python extract/spiral_la.py SIZING GDS CORE_NETLIST OUT
@@ -100,15 +99,6 @@ def core_elements(path):
     return body
 
 
-def r_parts(length, width):
-    """(DC part, skin part) of a lead's 24 GHz resistance at 27 C: lead() gives
-    r = r_dc k + r_skin sqrt(k), k the sheet-resistance ratio, so two values of k part them."""
-    r1 = _get(inductor.lead(length, width), "r_ohm")
-    r4 = _get(inductor.lead(length, width, rs_tm2=4 * inductor.RS_TM2), "r_ohm")
-    r_dc = (r4 - 2 * r1) / 2
-    return r_dc, r1 - r_dc
-
-
 def takes_lead_l(model_file):
     """Whether the model's .subckt inductor2 declares the leads' L parameter."""
     if not os.path.isfile(model_file):
@@ -118,10 +108,6 @@ def takes_lead_l(model_file):
         if words[:2] == [".subckt", "inductor2"]:
             return any(w.split("=")[0] == L_LEAD_PARAM for w in words[2:])
     raise ExtractError(f"extract: {model_file} defines no .subckt inductor2")
-
-
-def _get(x, key):
-    return getattr(x, key) if hasattr(x, key) else x[key]
 
 
 def netlist(sizing, gds, core, model_file=MODEL):
@@ -145,20 +131,19 @@ def netlist(sizing, gds, core, model_file=MODEL):
     for pin, node in (("LA", "la"), ("LB", "lb")):
         length, width = drawn[pin]
         ld = inductor.lead(length, width)
-        l_leads += _get(ld, "l_ph") * 1e-12
-        r_dc, r_skin = r_parts(length, width)
+        l_leads += ld["l_ph"] * 1e-12
+        r_dc, r_skin = ld["r_dc_ohm"], ld["r_skin_ohm"]
         out += [f"* lead {pin}: {length:g} x {width:g} um of TopMetal2 outside the marker; "
-                f"its {_get(ld, 'c_ff'):.3g} fF to the substrate (lead()) is in Magic's part",
+                f"its {ld['c_ff']:.3g} fF to the substrate (lead()) is in Magic's part",
                 f"R{pin}dc {pin} {node}_r {r_dc:.6g} tc1={tc_dc:g}",
                 f"R{pin}skin {node}_r {node} {r_skin:.6g} {tc_skin}"]
-    xl1 = f"XL1 la lb VSS inductor2 w={sp.w:g}u s={sp.s:g}u d={sp.d:g}u nr_r={sp.nr_r}"
-    if takes_lead_l(model_file):
-        xl1 += f" {L_LEAD_PARAM}={l_leads:.6g}"
-        lead_note = f"* the leads' L, {l_leads * 1e12:.3g} pH, in series inside XL1 ({L_LEAD_PARAM})"
-    else:
-        lead_note = (f"* NOT CARRIED: the leads' L, {l_leads * 1e12:.3g} pH: {model_file}'s inductor2 "
-                     f"has no {L_LEAD_PARAM} and signoff's pex refuses L elements (DR13 unmet)")
-        print(f"extract: {lead_note[2:]}", file=sys.stderr)
+    if not takes_lead_l(model_file):
+        # signoff's pex refuses L elements, so without the parameter the leads' L is lost
+        raise ExtractError(f"extract: {model_file}'s inductor2 has no {L_LEAD_PARAM}, which "
+                           f"carries the leads' {l_leads * 1e12:.3g} pH (DR13); run dibas inductors")
+    xl1 = (f"XL1 la lb VSS inductor2 w={sp.w:g}u s={sp.s:g}u d={sp.d:g}u nr_r={sp.nr_r} "
+           f"{L_LEAD_PARAM}={l_leads:.6g}")
+    lead_note = f"* the leads' L, {l_leads * 1e12:.3g} pH, in series inside XL1 ({L_LEAD_PARAM})"
     out += ["* the spiral: L and R in models/inductors.spice; its capacitances here (DR9)",
             lead_note, xl1,
             f"Cwinding la lb {m.c_winding_ff * 1e-15:.6g}"]

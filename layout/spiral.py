@@ -272,13 +272,7 @@ KEYS = ("w", "s", "d", "nr_r", "lead_length")
 def load(path):
     """(Spiral, lead length) from a spiral cell's sizing file; missing or garbled input stops
     with the file's name and the fault."""
-    try:
-        with open(path, "rb") as f:
-            s = tomllib.load(f)
-    except FileNotFoundError:
-        raise SizingError(f"sizing: {path} not found")
-    except tomllib.TOMLDecodeError as e:
-        raise SizingError(f"sizing: {path} is not valid TOML: {e}")
+    s = _toml(path, f"sizing: {path} not found")
     if "coil" in s:
         s = {**_coil(path, s["coil"]), **{k: v for k, v in s.items() if k != "coil"}}
     for k in KEYS:
@@ -299,17 +293,22 @@ def load(path):
     return sp, float(s["lead_length"])
 
 
+def _toml(path, missing):
+    """A TOML file's table; a missing file stops with `missing`, a garbled one with its fault."""
+    try:
+        with open(path, "rb") as f:
+            return tomllib.load(f)
+    except FileNotFoundError:
+        raise SizingError(missing)
+    except tomllib.TOMLDecodeError as e:
+        raise SizingError(f"sizing: {path} is not valid TOML: {e}")
+
+
 def _coil(path, name):
     """A coil's w, s, d and nr_r from inductors.toml beside the cell's sizing file (written by
     `dibas inductors`), so that a spiral cell draws the coil that DIBAS chose."""
     coils = Path(path).parent / "inductors.toml"
-    try:
-        with open(coils, "rb") as f:
-            table = tomllib.load(f)
-    except FileNotFoundError:
-        raise SizingError(f"sizing: {path} names coil '{name}' but {coils} is not found")
-    except tomllib.TOMLDecodeError as e:
-        raise SizingError(f"sizing: {coils} is not valid TOML: {e}")
+    table = _toml(coils, f"sizing: {path} names coil '{name}' but {coils} is not found")
     if not isinstance(name, str) or not isinstance(table.get(name), dict):
         raise SizingError(f"sizing: {path}: coil {name!r} is not in {coils}")
     return {k: table[name][k] for k in ("w", "s", "d", "nr_r") if k in table[name]}

@@ -326,7 +326,7 @@ def test_netlist_without_the_instance_or_garbled_fails(tmp_path, capsys, case, s
 
 def test_spice_suffixes():
     assert [cs.spice_number(t) for t in ("10u", "2.5U", "40e-6", "3n", "1m", "5p", "7f", "2meg")] \
-        == pytest.approx([10e-6, 2.5e-6, 40e-6, 3e-9, 1e-3, 5e-12, 7e-15, 2e6])
+        == pytest.approx([10e-6, 2.5e-6, 40e-6, 3e-9, 1e-3, 5e-12, 7e-15, 2e6], rel=1e-9, abs=0)
     assert cs.spice_number("ten") is None and cs.spice_number("10um") is None
 
 

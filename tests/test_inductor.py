@@ -14,10 +14,11 @@ W24 = 2 * math.pi * 24e9
 
 def test_current_sheet_and_model_l_against_hand_values():
     # n = 2, w = 8, s = 2, d = 40: d_out = 76, d_avg = 58, rho = 36/116.
-    # L = mu0 n^2 d_avg 1.27/2 (ln(2.07/rho) + 0.18 rho + 0.13 rho^2) = 364.0 pH by hand.
+    # L = mu0 n^2 d_avg 1.27/2 (ln(2.07/rho) + 0.18 rho + 0.13 rho^2) = 364.0 pH, worked
+    # step by step from the expression.
     assert ind.current_sheet_ph(2, 40, 76) == pytest.approx(364.0, abs=0.2)
     # The leads in the marker (11 um, centres 20 um apart, 8 um wide): 2 (3.359 - 0.599) pH
-    # by hand from the bar and filament expressions = 5.52 pH.
+    # from the bar and filament expressions, worked step by step = 5.52 pH.
     m = ind.model(Spiral(8, 2, 40, 2), check=False)
     assert m.l_ph == pytest.approx(364.0 + 5.52, abs=0.3)
 

@@ -47,9 +47,9 @@ def lines(text, first):
 
 
 def test_wrapper_holds_core_spiral_caps_and_leads(case):
-    text = case()
-    assert lines(text, "XL1") == [["XL1", "la", "lb", "VSS", "inductor2", "w=10u", "s=2.5u",
-                                   "d=40u", "nr_r=1"]]
+    text = case(more=" l_lead=0")
+    assert lines(text, "XL1")[0][:9] == ["XL1", "la", "lb", "VSS", "inductor2", "w=10u",
+                                         "s=2.5u", "d=40u", "nr_r=1"]
     assert ["Cw1", "LA", "VSS", "2.0e-15"] in lines(text, "Cw1")      # Magic's part, as given
     assert lines(text, "Cwinding")[0][1:] == ["la", "lb", "3e-15"]
     assert [ln[1:] for ln in lines(text, "Cox_")] == [["la", "sh_la", "2e-14"],
@@ -60,14 +60,18 @@ def test_wrapper_holds_core_spiral_caps_and_leads(case):
     assert [ln[1:3] for ln in leads] == [["LA", "la_r"], ["la_r", "la"],
                                          ["LB", "lb_r"], ["lb_r", "lb"]]
     assert not lines(text, "L")                       # signoff's pex refuses L elements
-    assert "NOT CARRIED: the leads' L" in text
 
 
-def test_leads_l_goes_into_the_instance_when_the_model_takes_it(case):
-    text = case(more=" l_lead=0")
-    xl1 = lines(text, "XL1")[0]
-    assert xl1[-1].startswith("l_lead=") and float(xl1[-1].split("=")[1]) > 0
-    assert "NOT CARRIED" not in text
+def test_leads_l_goes_into_the_instance(case):
+    # two 20 um leads, 10 um wide: 2 x 2e-7 x 20e-6 (ln(40/13) + 0.50049 + 13/60) = 14.73 pH
+    xl1 = lines(case(more=" l_lead=0"), "XL1")[0]
+    assert xl1[-1].startswith("l_lead=")
+    assert float(xl1[-1].split("=")[1]) * 1e12 == pytest.approx(14.73, rel=2e-3)
+
+
+def test_a_model_without_the_leads_parameter_is_refused(case):
+    with pytest.raises(SystemExit, match="has no l_lead"):
+        case()
 
 
 @pytest.mark.parametrize("ports,extra,says", [

@@ -57,14 +57,14 @@ Each by `tests/test_inductor.py`:
 
 | figure | second calculation | agreement |
 |---|---|---|
-| current-sheet L, n 2, w 8, s 2, d 40 | by hand from the expression: 364.0 pH, plus the leads 5.52 pH | 0.3 pH |
-| R at 24 GHz and Q, one turn, w 10, d 40 | by hand: 207.5 um of TopMetal2, skin depth 0.5902 um, section 13.951 um^2 | 0.2 % |
+| current-sheet L, n 2, w 8, s 2, d 40 | the expression worked step by step in the test: 364.0 pH, plus the leads 5.52 pH | 0.3 pH |
+| R at 24 GHz and Q, one turn, w 10, d 40 | worked step by step in the test: 207.5 um of TopMetal2, skin depth 0.5902 um, section 13.951 um^2 | 0.2 % |
 | Q over temperature | skin-limited Q 16 at 27 C: 13.66 at 125 C, 18.53 at -40 C (architecture, section 3); all-DC: 16 / 1.372 | 0.01 |
 | Greenhouse sum | Mohan's current sheet for four to eight turns | within 6 % |
 | Greenhouse sum, one square loop | Grover's loop of rectangular section: 85.2 pH | 3 % |
 | partial mutual inductance | numerical double integral of Neumann's formula | 0.2 % |
 | self-resonance | 1 / (2 pi sqrt(L (C_w + C_ox/2))) | 2 % |
-| C_ox per um | Sakurai and Tamaru by hand, w = h: 0.1198 fF/um | 0.2 % |
+| C_ox per um | Sakurai and Tamaru worked step by step, w = h: 0.1198 fF/um | 0.2 % |
 
 ### Finding: the closed forms read one- and two-turn spirals high
 
@@ -132,7 +132,9 @@ and the geometry from `sizing/inductors.toml`) with its shield, its tie and TopM
   (w, s, d, nr_r) through the same deck runs: (2, 2, 10, 1), (5, 2.1, 40, 1), (10, 2.5, 40, 1),
   (20, 5, 60, 1), (2, 2, 20, 2), (6, 2.5, 30, 2), (10, 3, 60, 2), (20, 4, 100, 2),
   (7.37, 2.13, 41.11, 2). Slots of 0.15 um gave 216 M1.b errors there, so the runs see the
-  shield. lb, lc and ld are not drawn as cells yet.
+  shield. lb, lc and ld are not cells of the configuration yet; drawn the same way (20 um
+  leads) into a throwaway configuration under `build/`, all three passed drc and lvs in
+  `signoff run --only drc,lvs` (2026-12-22).
 - LVS: `signoff run` runs spiral_la through the kit's KLayout deck ("1 devices and 3 ports
   match"); a schematic with w = 10.5u or nr_r = 2 fails it.
 - Extraction (DR9): Magic reads the spiral as a wire from LA to LB, so spiral_la signs off on
