@@ -211,9 +211,6 @@ class Model:
         z = self.z_port(f, temp, rs_tm2)
         return z.imag / z.real
 
-    def l_port_ph(self, f=F0):
-        return self.z_port(f).imag / (2 * math.pi * f) * 1e12
-
     def srf_ghz(self):
         """Self-resonance: where the port's reactance crosses zero (bisection, 1 GHz to 2 THz)."""
         lo, hi = 1e9, 2e12
@@ -225,14 +222,21 @@ class Model:
         return lo / 1e9
 
 
+def l_parts_ph(sp):
+    """(current-sheet L of the turns, L of the lead pair in the marker): the model's L is
+    their sum. Sizing searches call this alone, without the rest of the model."""
+    lead_spacing = sp.lead_x[1] - sp.lead_x[0]
+    return (current_sheet_ph(sp.nr_r, sp.d, sp.outer),
+            lead_pair_ph(sp.margin, lead_spacing, sp.w))
+
+
 def model(sp, check=True):
     """The lumped model of a drawn spiral. Refuses it when Greenhouse and the closed form
     differ by more than GREENHOUSE_AGREEMENT (check=False gives the model anyway)."""
     segs = sp.segments()
     n, d_in, d_out = sp.nr_r, sp.d, sp.outer
     lead_spacing = sp.lead_x[1] - sp.lead_x[0]
-    l_leads = lead_pair_ph(sp.margin, lead_spacing, sp.w)
-    l_cs = current_sheet_ph(n, d_in, d_out)
+    l_cs, l_leads = l_parts_ph(sp)
     l = l_cs + l_leads
     l_gh = greenhouse_ph(segs)
     if check and abs(l_gh / l - 1) > GREENHOUSE_AGREEMENT:
@@ -243,9 +247,9 @@ def model(sp, check=True):
 
     r_dc = r_ac = 0.0
     c_ox = 0.0
-    for seg in segs:
+    faces = [faced_sides(seg, segs, sp.pitch) if n > 1 else 0 for seg in segs]
+    for seg, faced in zip(segs, faces):
         t, rs = T_METAL[seg.layer], RS[seg.layer]
-        faced = faced_sides(seg, segs, sp.pitch) if n > 1 else 0
         r_dc += rs * seg.length / seg.width
         delta = skin_depth_um(rs, t)
         r_ac += rs * t * seg.length / skin_area(seg.width, t, delta, faced) * EDGE_CROWDING
@@ -262,7 +266,7 @@ def model(sp, check=True):
         # the underpass under the outer turn (Yue's overlap term) and the side walls between
         # the turns, each pair at half the voltage (one turn of two): energy weight 1/4
         c_w += eps * sp.w * sp.w / H_TM1_TM2
-        run = sum(seg.length for seg in segs if faced_sides(seg, segs, sp.pitch)) / 2
+        run = sum(seg.length for seg, faced in zip(segs, faces) if faced) / 2
         c_w += eps * T_METAL[TM2] * run / sp.s / n ** 2
     x1, y1, x2, y2 = sp.marker
     return Model(sp, l, l_cs, wheeler_ph(n, d_in, d_out), l_gh, r_dc, r_ac - r_dc, c_w, c_ox,

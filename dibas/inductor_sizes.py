@@ -29,7 +29,7 @@ def span_for(target_ph, n, w, s):
     even the largest span is short of it or the smallest span already passes it. The search
     runs over whole steps, so every span tried is drawable."""
     def l_of(k):
-        return ind.model(Spiral(w, s, round(k * STEP, 6), n), check=False).l_ph
+        return sum(ind.l_parts_ph(Spiral(w, s, round(k * STEP, 6), n)))
     lo = math.ceil(Spiral(w, s, D_MAX, n).d_min / STEP - 1e-9)
     hi = round(D_MAX / STEP)
     if l_of(lo) > target_ph or l_of(hi) < target_ph:

@@ -162,16 +162,6 @@ class Spiral:
             raise SpiralError(f"spiral: w = {self.w} um holds no TopVia2")
         return k * k
 
-    def lead_segments(self):
-        """The two segments that cross the marker's margin (the leads inside the marker)."""
-        segs = self.segments()
-        return [segs[0], segs[-1]]
-
-    def body_segments(self):
-        """Every segment but the two leads' runs across the margin; the lead segments are
-        cut at the outer turn (one turn) or at the pad (two turns) by the caller."""
-        return self.segments()[1:-1]
-
 
 def _path(layer, pts, width):
     return [Segment(layer, *pts[i], *pts[i + 1], width) for i in range(len(pts) - 1)]
