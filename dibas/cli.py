@@ -2,6 +2,7 @@
 
     dibas apply SIZING [--schematic SCH] [--out FILE]   sizes into the xschem schematic
     dibas tcl SIZING                                    sizes as a Tcl dict, for Magic
+    dibas params SIZING [--cell NAME] [--out FILE]      sizes and bench bias as .param lines
     dibas characterise [--conditions all|tt|NAME...] [--jobs N]   device tables (tables/)
     dibas figures [--tables tables] [--out doc/figures] [--note TEXT]   the tables' figures
     dibas inductors [--models F] [--sizing F] [--doc F]   the spirals, their model and table
@@ -23,6 +24,10 @@ def main(argv=None):
     a.add_argument("--out", help="write here instead of rewriting the schematic in place")
     t = sub.add_parser("tcl", help="print the sizes as a Tcl dict for the Magic device script")
     t.add_argument("sizing")
+    r = sub.add_parser("params", help="write the sizes and bench bias as .param lines")
+    r.add_argument("sizing")
+    r.add_argument("--cell", help="the prefix of every name (default: the file's name)")
+    r.add_argument("--out", help="the file to write (default: standard output)")
     c = sub.add_parser("characterise", help="write the device tables under tables/")
     c.add_argument("--conditions", nargs="+", default=["all"],
                    help="all, a process (tt, ss, ff), a condition (tt_27_1v20) or a corner")
@@ -55,6 +60,16 @@ def main(argv=None):
         print(f"dibas apply: {apply(args.sizing, args.schematic, args.out)}")
     elif args.cmd == "tcl":
         print(f"set sizes [{tcl_dict(load_sizes(args.sizing))}]")
+    elif args.cmd == "params":
+        from pathlib import Path
+        from dibas.sizing import cell_of, params_text
+        cell = args.cell or cell_of(args.sizing)
+        command = f"dibas params {args.sizing} --cell {cell}"
+        text = params_text(load_sizes(args.sizing), cell, command)
+        if args.out:
+            Path(args.out).write_text(text)
+        else:
+            sys.stdout.write(text)
     elif args.cmd == "characterise":
         from dibas import characterise
         from dibas.spice import SpiceError
