@@ -1,15 +1,28 @@
 # DIBAS flow for frontend_diff. `make` builds what exists and signs it off.
 PYTHON ?= .venv/bin/python
-export PDK ?= ihp-sg13g2
+
+# The machine may set PDK to another kit, and xschem and Magic read it: the kit is forced.
+override PDK := ihp-sg13g2
+export PDK
+
+# Cells drawn from sizing/CELL.toml and xschem/CELL.sch, with layout/CELL.py where the cell has
+# a layout. A second size builds elsewhere without touching the committed files, e.g.
+#   make netlists gds SIZING_input_stage=tests/cases/input_stage_wide.toml \
+#       SCH=build/wide/xschem CELLS=build/wide/cells GDS=build/wide/gds
+CELL_NAMES = input_stage
+export CELL_NAMES
+
+# PYTHON=... runs that interpreter as it is, without making the venv.
+VENV := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/stamp)
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all inductors netlists gds extracted signoff test tables figures
+.PHONY: all inductors netlists gds extracted signoff test tables figures layout-figures
 # DIBAS chooses the spirals first (their sizes feed the layout), then the flow signs off.
 all: inductors signoff
 
 # The front-end's spirals, the inductor2 subcircuit and the table in doc/inductors.md.
-inductors: .venv/stamp
+inductors: $(VENV)
 	$(PYTHON) -m dibas inductors
 
 # The venv takes klayout from the kit's Python ($PYTHON_EXE) through its system packages.
@@ -19,32 +32,42 @@ inductors: .venv/stamp
 	.venv/bin/python -m pip install -q -e ".[test]"
 	touch $@
 
-netlists: .venv/stamp
-	$(MAKE) -f xschem/Makefile netlists PY=$(PYTHON)
+netlists: $(VENV)
+	@$(MAKE) --no-print-directory -f xschem/Makefile netlists PY=$(PYTHON)
 
-gds: .venv/stamp
-	$(MAKE) -f layout/Makefile gds PY=$(PYTHON)
+gds: $(VENV)
+	@$(MAKE) --no-print-directory -f layout/Makefile gds PY=$(PYTHON)
 
 # The netlists that cells with spirals sign off on (their `extracted`, DR9): Magic's extraction
 # of the twin without the spiral, wrapped with the spiral and its leads from the inductor model.
+# A failed step must leave no older netlist for signoff to judge.
 extracted: gds
-	# A failed step must leave no older netlist for signoff to judge.
-	rm -f build/extracted/spiral_la_core.spice build/extracted/spiral_la.spice
-	signoff extract signoff/frontend_diff.toml spiral_la_core
-	$(PYTHON) extract/spiral_la.py sizing/spiral_la.toml build/gds/spiral_la.gds \
+	@echo "extract  spiral_la_core (log: build/log/spiral_la_core.extract.log)"
+	@rm -f build/extracted/spiral_la_core.spice build/extracted/spiral_la.spice
+	@mkdir -p build/log
+	@signoff extract signoff/frontend_diff.toml spiral_la_core \
+		>build/log/spiral_la_core.extract.log 2>&1 \
+		|| { tail -n 20 build/log/spiral_la_core.extract.log; exit 1; }
+	@$(PYTHON) extract/spiral_la.py sizing/spiral_la.toml build/gds/spiral_la.gds \
 		build/extracted/spiral_la_core.spice build/extracted/spiral_la.spice
 
 # Device tables at all 27 conditions (tables/), one worker a condition.
-tables: .venv/stamp
+tables: $(VENV)
 	$(PYTHON) -m dibas characterise --conditions all --jobs $(JOBS)
 
 # The characterisation document's figures, from the committed tables.
-figures: .venv/stamp
+figures: $(VENV)
 	$(PYTHON) -m dibas figures --out doc/figures
+
+# Pictures of the built layouts for doc/, since the GDS is not committed.
+layout-figures: gds
+	rm -f doc/figures/layout_input_stage.png doc/figures/layout_spiral_la.png
+	$(PYTHON) layout/figures.py build/gds/input_stage.gds doc/figures/layout_input_stage.png \
+		build/gds/spiral_la.gds doc/figures/layout_spiral_la.png
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
 signoff: netlists gds extracted
 	signoff run signoff/frontend_diff.toml
 
-test: .venv/stamp
+test: $(VENV)
 	$(PYTHON) -m pytest -q

@@ -2,7 +2,8 @@
 
 An xschem .sch is text; an instance is a line `C {symbol} x y rot flip {attributes}` whose
 attribute block holds `name=Q1 ... Nx=4`. Only the attributes named in the sizing file's
-[instances] table are rewritten; everything else in the file stays byte for byte.
+[instances] table are rewritten, after the instance's symbol has been matched against the
+device that the sizing file gives it; everything else in the file stays byte for byte.
 """
 
 import re
@@ -10,7 +11,7 @@ from pathlib import Path
 
 from dibas.sizing import SizingError, cell_of, load_sizes, spice_value
 
-_INSTANCE = re.compile(r"^C \{[^}]*\} \S+ \S+ \S+ \S+ \{", re.M)
+_INSTANCE = re.compile(r"^C \{([^}]*)\} \S+ \S+ \S+ \S+ \{", re.M)
 _ATTR = re.compile(r'(?<![^\s{])(\w+)=("(?:[^"\\]|\\.)*"|[^\s}]+)')
 
 
@@ -48,7 +49,13 @@ def apply_text(text, sizes):
             raise SizingError(f"apply: an attribute block is not closed: {{{block[:60]}")
         names = [a.group(2) for a in _ATTR.finditer(block) if a.group(1) == "name"]
         if len(names) == 1 and names[0] in todo:
-            for attr, key in todo.pop(names[0]).items():
+            row = dict(todo.pop(names[0]))
+            device = row.pop("device")
+            symbol = m.group(1)
+            if Path(symbol).stem != device:
+                raise SizingError(f"apply: {names[0]} is {device} in the sizing file but "
+                                  f"{symbol} in the schematic")
+            for attr, key in row.items():
                 block = _set_attr(block, attr, spice_value(key, sizes[key]))
         out.append(text[pos:m.end()] + block)
         pos = end

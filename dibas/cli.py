@@ -1,13 +1,4 @@
-"""dibas command line.
-
-    dibas apply SIZING [--schematic SCH] [--out FILE]   sizes into the xschem schematic
-    dibas tcl SIZING                                    sizes as a Tcl dict, for Magic
-    dibas params SIZING [--cell NAME] [--out FILE]      sizes and bench bias as .param lines
-    dibas characterise [--conditions all|tt|NAME...] [--jobs N]   device tables (tables/)
-    dibas figures [--tables tables] [--out doc/figures] [--note TEXT]   the tables' figures
-    dibas inductors [--models F] [--sizing F] [--doc F]   the spirals, their model and table
-    dibas check-spirals GDS NETLIST      each drawn spiral against its instance, shield, leads
-"""
+"""The dibas command: sizing files into views, device tables, figures and inductors."""
 
 import argparse
 import sys
@@ -16,42 +7,61 @@ from dibas.sizing import load_sizes, tcl_dict
 
 
 def main(argv=None):
-    p = argparse.ArgumentParser(prog="dibas", description=__doc__.splitlines()[0])
-    sub = p.add_subparsers(dest="cmd", required=True)
-    a = sub.add_parser("apply", help="write a sizing file's sizes into its xschem schematic")
-    a.add_argument("sizing")
-    a.add_argument("--schematic", help="the schematic to read (default xschem/CELL.sch)")
-    a.add_argument("--out", help="write here instead of rewriting the schematic in place")
-    t = sub.add_parser("tcl", help="print the sizes as a Tcl dict for the Magic device script")
-    t.add_argument("sizing")
-    r = sub.add_parser("params", help="write the sizes and bench bias as .param lines")
-    r.add_argument("sizing")
-    r.add_argument("--cell", help="the prefix of every name (default: the file's name)")
-    r.add_argument("--out", help="the file to write (default: standard output)")
-    c = sub.add_parser("characterise", help="write the device tables under tables/")
-    c.add_argument("--conditions", nargs="+", default=["all"],
-                   help="all, a process (tt, ss, ff), a condition (tt_27_1v20) or a corner")
-    c.add_argument("--jobs", type=int, default=1, help="conditions run at once")
-    c.add_argument("--out", default="tables", help="the tables' folder")
-    c.add_argument("--work", default="build/characterise", help="the run folders' parent")
-    c.add_argument("--kit", default="ihp-sg13g2", help="the kit's folder under $PDK_ROOT")
-    f = sub.add_parser("figures", help="draw the characterisation figures from the tables")
-    f.add_argument("--tables", default="tables", help="the tables' folder")
-    f.add_argument("--out", default="doc/figures", help="the PNGs' folder")
-    f.add_argument("--note", help="the run named at each figure's foot (default: the "
-                   "tables' command, from hbt/tt_27_1v20.csv)")
-    f = sub.add_parser("findings", help="the cascode's VGS and the input pair's fT, per condition")
-    f.add_argument("--tables", default="tables")
-    k = sub.add_parser("check-spirals", help="each drawn spiral against its netlist's "
-                       "inductor2 instance, with its shield and leads")
-    k.add_argument("gds")
-    k.add_argument("netlist")
-    i = sub.add_parser("inductors", help="choose the front-end's spirals; write the inductor2 "
-                       "model, sizing/inductors.toml and the table in doc/inductors.md")
-    i.add_argument("--models", default="models/inductors.spice")
-    i.add_argument("--sizing", default="sizing/inductors.toml")
-    i.add_argument("--doc", default="doc/inductors.md")
-    args = p.parse_args(sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(prog="dibas", description=__doc__.splitlines()[0])
+    commands = parser.add_subparsers(dest="cmd", required=True)
+
+    # sizing files
+    apply_cmd = commands.add_parser(
+        "apply", help="write a sizing file's sizes into its xschem schematic")
+    apply_cmd.add_argument("sizing")
+    apply_cmd.add_argument("--schematic", help="the schematic to read (default xschem/CELL.sch)")
+    apply_cmd.add_argument("--out", help="write here instead of rewriting the schematic in place")
+    tcl_cmd = commands.add_parser(
+        "tcl", help="print the sizes as a Tcl dict for the Magic device script")
+    tcl_cmd.add_argument("sizing")
+    params_cmd = commands.add_parser(
+        "params", help="write the sizes and bench bias as .param lines")
+    params_cmd.add_argument("sizing")
+    params_cmd.add_argument("--cell", help="the prefix of every name (default: the file's name)")
+    params_cmd.add_argument("--out", help="the file to write (default: standard output)")
+
+    # device tables
+    characterise_cmd = commands.add_parser(
+        "characterise", help="write the device tables under tables/")
+    characterise_cmd.add_argument(
+        "--conditions", nargs="+", default=["all"],
+        help="all, a process (tt, ss, ff), a condition (tt_27_1v20) or a corner")
+    characterise_cmd.add_argument("--jobs", type=int, default=1, help="conditions run at once")
+    characterise_cmd.add_argument("--out", default="tables", help="the tables' folder")
+    characterise_cmd.add_argument("--work", default="build/characterise",
+                                  help="the run folders' parent")
+    characterise_cmd.add_argument("--kit", default="ihp-sg13g2",
+                                  help="the kit's folder under $PDK_ROOT")
+    figures_cmd = commands.add_parser(
+        "figures", help="draw the characterisation figures from the tables")
+    figures_cmd.add_argument("--tables", default="tables", help="the tables' folder")
+    figures_cmd.add_argument("--out", default="doc/figures", help="the PNGs' folder")
+    figures_cmd.add_argument("--note", help="the run named at each figure's foot (default: the "
+                             "tables' command, from hbt/tt_27_1v20.csv)")
+    findings_cmd = commands.add_parser(
+        "findings", help="the cascode's VGS and the input pair's fT, per condition")
+    findings_cmd.add_argument("--tables", default="tables")
+
+    # inductors
+    check_cmd = commands.add_parser(
+        "check-spirals",
+        help="each drawn spiral against its netlist's inductor2 instance, "
+        "with its shield and leads")
+    check_cmd.add_argument("gds")
+    check_cmd.add_argument("netlist")
+    inductors_cmd = commands.add_parser(
+        "inductors", help="choose the front-end's spirals; write the inductor2 model, "
+        "sizing/inductors.toml and the table in doc/inductors.md")
+    inductors_cmd.add_argument("--models", default="models/inductors.spice")
+    inductors_cmd.add_argument("--sizing", default="sizing/inductors.toml")
+    inductors_cmd.add_argument("--doc", default="doc/inductors.md")
+
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     if args.cmd == "check-spirals":
         from dibas.check_spirals import main as check_spirals
         return check_spirals(args.gds, args.netlist)
@@ -76,8 +86,8 @@ def main(argv=None):
         command = f"dibas characterise --conditions {' '.join(args.conditions)}"
         try:
             characterise.run(args.conditions, args.out, args.work, args.kit, args.jobs, command)
-        except SpiceError as e:
-            print(f"dibas characterise: {e}", file=sys.stderr)
+        except SpiceError as error:
+            print(f"dibas characterise: {error}", file=sys.stderr)
             return 1
     elif args.cmd == "figures":
         from dibas import figures

@@ -1,25 +1,47 @@
 """The sizing file: the one place where a cell's sizes are written.
 
-A sizing file is TOML: plain keys hold sizes (lengths in um, counts as whole numbers) and the
-table [instances] says which schematic instance takes which size, as
-INSTANCE = {attribute = key}. `dibas apply` writes the sizes into the xschem schematic, the
-Magic device script reads them as a Tcl dict (`dibas tcl`) and the klayout.db scripts read
-them through load_sizes, so every view follows one file.
+A sizing file is TOML. Plain keys hold sizes (lengths in um under names ending in _um, counts
+as whole numbers), the optional table [bias] holds the benches' ideal bias values, and the
+table [instances] lists each sized instance of the cell's schematic as
+INSTANCE = {device = "DEVICE", attribute = key, ...}. The device is the kit's symbol name,
+which `dibas apply` matches against the schematic, and its limits hold for every key that the
+instance takes, so every plain key must be taken by at least one instance.
+
+`dibas apply` writes the sizes into the xschem schematic, `dibas tcl` hands them to the Magic
+device script, `dibas params` writes them as .param lines for the benches, and the klayout.db
+scripts read them through load_sizes, so every view follows one file.
 """
 
 import math
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
-
-# Sizes that the input stage's devices need; each is checked against what the kit's device
-# (and its Magic or KLayout generator) can draw.
-KEYS = ("nx_p", "nx_n", "cap_w_um", "cap_l_um", "res_w_um", "res_l_um",
-        "nmos_w_um", "nmos_l_um", "nmos_ng")
-WHOLE = ("nx_p", "nx_n", "nmos_ng")
 
 
 class SizingError(SystemExit):
     """A sizing file or value that no view may be built from (exits with its message)."""
+
+
+@dataclass(frozen=True)
+class Limit:
+    length: bool                 # a length in um (key ends in _um), else a whole count
+    low: float
+    high: float = math.inf
+    low_open: bool = False       # low itself is refused (rppd l > 0)
+
+
+# What the kit's devices (and their Magic or KLayout generators) can draw, per attribute.
+# sg13_lv_nmos also needs w / ng >= 0.15 um, checked per instance below.
+DEVICES = {
+    "npn13G2": {"Nx": Limit(False, 1, 10)},
+    "cap_cmim": {"w": Limit(True, 1.0, 100.0), "l": Limit(True, 1.0, 100.0)},
+    "rppd": {"w": Limit(True, 0.5), "l": Limit(True, 0.0, low_open=True)},
+    "sg13_lv_nmos": {"w": Limit(True, 0.0, low_open=True), "l": Limit(True, 0.13),
+                     "ng": Limit(False, 1)},
+}
+NMOS_FINGER_MIN_UM = 0.15
+
+TABLES = ("instances", "bias")
 
 
 def _number(key, value):
@@ -29,35 +51,79 @@ def _number(key, value):
     return value
 
 
-def check_sizes(s):
-    """Refuse missing keys, non-numbers and sizes that the kit's devices cannot take."""
-    for k in KEYS:
-        if k not in s:
-            raise SizingError(f"sizing: missing key '{k}'")
-        _number(k, s[k])
-    for k in WHOLE:
-        if s[k] != int(s[k]):
-            raise SizingError(f"sizing: '{k}' = {s[k]} must be a whole number")
-    for k in ("nx_p", "nx_n"):
-        if not 1 <= s[k] <= 10:
-            raise SizingError(f"sizing: npn13G2 Nx {k} = {s[k]} outside 1..10")
-    for k in ("cap_w_um", "cap_l_um"):
-        if not 1.0 <= s[k] <= 100.0:
-            raise SizingError(f"sizing: cap_cmim side {k} = {s[k]} um outside 1..100 um")
-    if s["res_w_um"] < 0.5:
-        raise SizingError(f"sizing: rppd w = {s['res_w_um']} um below 0.5 um")
-    if s["res_l_um"] <= 0:
-        raise SizingError(f"sizing: rppd l = {s['res_l_um']} um must be positive")
-    if s["nmos_l_um"] < 0.13:
-        raise SizingError(f"sizing: nmos l = {s['nmos_l_um']} um below 0.13 um")
-    if s["nmos_ng"] < 1:
-        raise SizingError(f"sizing: nmos ng = {s['nmos_ng']} must be at least 1")
-    if s["nmos_w_um"] / s["nmos_ng"] < 0.15:
-        raise SizingError(
-            f"sizing: nmos w per finger = {s['nmos_w_um'] / s['nmos_ng']:.3f} um below 0.15 um")
-    check_instances(s)
-    check_bias(s)
-    return s
+def size_keys(s):
+    """The plain size keys, in the file's order."""
+    return [k for k in s if k not in TABLES]
+
+
+def _check_limit(where, key, value, limit):
+    unit = " um" if limit.length else ""
+    if limit.length != key.endswith("_um"):
+        kind = "a length, so its key must end in _um" if limit.length else \
+            "a count, so its key must not end in _um"
+        raise SizingError(f"sizing: {where} takes {kind}: '{key}'")
+    if not limit.length and value != int(value):
+        raise SizingError(f"sizing: {where}: '{key}' = {value} must be a whole number")
+    if math.isfinite(limit.high):
+        if not limit.low <= value <= limit.high:
+            raise SizingError(f"sizing: {where}: '{key}' = {value:g}{unit} outside "
+                              f"{limit.low:g}..{limit.high:g}{unit}")
+    elif limit.low_open and value <= limit.low:
+        raise SizingError(f"sizing: {where}: '{key}' = {value:g}{unit} must be above "
+                          f"{limit.low:g}{unit}")
+    elif value < limit.low:
+        raise SizingError(f"sizing: {where}: '{key}' = {value:g}{unit} below {limit.low:g}{unit}")
+
+
+def _check_instance(s, name, row):
+    if not isinstance(row, dict) or not row:
+        raise SizingError(f"sizing: instances.{name} must be {{device = ..., attribute = key}}")
+    device = row.get("device")
+    if device is None:
+        raise SizingError(f"sizing: instances.{name} gives no device (device = one of "
+                          f"{', '.join(DEVICES)})")
+    if device not in DEVICES:
+        raise SizingError(f"sizing: instances.{name}.device = {device!r} is not one of "
+                          f"{', '.join(DEVICES)}")
+    attrs = {a: k for a, k in row.items() if a != "device"}
+    if not attrs:
+        raise SizingError(f"sizing: instances.{name} takes no size")
+    for attr, key in attrs.items():
+        where = f"instances.{name}.{attr}"
+        if attr not in DEVICES[device]:
+            raise SizingError(f"sizing: {where}: {device} has no sized attribute '{attr}' "
+                              f"(it has {', '.join(DEVICES[device])})")
+        if not isinstance(key, str):
+            raise SizingError(f"sizing: {where} names no size: {key!r}")
+        if key in TABLES or key not in s:
+            raise SizingError(f"sizing: {where} names no size: missing key '{key}'")
+        _check_limit(f"{device} {attr} of {name}", key, _number(key, s[key]),
+                     DEVICES[device][attr])
+    if device == "sg13_lv_nmos" and ("w" in attrs or "ng" in attrs):
+        if not ("w" in attrs and "ng" in attrs):
+            raise SizingError(f"sizing: instances.{name} must size both w and ng, or the "
+                              "width per finger cannot be checked")
+        finger = s[attrs["w"]] / s[attrs["ng"]]
+        if finger < NMOS_FINGER_MIN_UM:
+            raise SizingError(f"sizing: sg13_lv_nmos {name}: w per finger = {finger:.4g} um "
+                              f"below {NMOS_FINGER_MIN_UM} um")
+
+
+def check_instances(s):
+    """[instances] must map instance names to a device and {attribute = existing size key}."""
+    inst = s.get("instances")
+    if not isinstance(inst, dict) or not inst:
+        raise SizingError("sizing: missing table [instances] "
+                          "(INSTANCE = {device = ..., attribute = key})")
+    for name, row in inst.items():
+        _check_instance(s, name, row)
+    used = {k for row in inst.values() for a, k in row.items() if a != "device"}
+    for key in size_keys(s):
+        if isinstance(s[key], dict):
+            raise SizingError(f"sizing: unknown table [{key}] (only {', '.join(TABLES)})")
+        _number(key, s[key])
+        if key not in used:
+            raise SizingError(f"sizing: stray key '{key}': no instance takes it")
 
 
 def check_bias(s):
@@ -67,19 +133,16 @@ def check_bias(s):
         raise SizingError("sizing: [bias] must be a table of numbers")
     for key, value in bias.items():
         _number(f"bias.{key}", value)
+        # Both land in one .param namespace (params_text).
+        if key in size_keys(s):
+            raise SizingError(f"sizing: bias.{key} has the name of a size key")
 
 
-def check_instances(s):
-    """[instances] must map instance names to {attribute = an existing size key}."""
-    inst = s.get("instances")
-    if not isinstance(inst, dict) or not inst:
-        raise SizingError("sizing: missing table [instances] (instance = {attribute = key})")
-    for name, attrs in inst.items():
-        if not isinstance(attrs, dict) or not attrs:
-            raise SizingError(f"sizing: instances.{name} must be {{attribute = key}}")
-        for attr, key in attrs.items():
-            if not isinstance(key, str) or key not in KEYS:
-                raise SizingError(f"sizing: instances.{name}.{attr} names no size: {key!r}")
+def check_sizes(s):
+    """Refuse stray or missing keys, non-numbers and sizes that the kit's devices cannot take."""
+    check_instances(s)
+    check_bias(s)
+    return s
 
 
 def load_sizes(path):
@@ -102,7 +165,7 @@ def spice_value(key, value):
 
 def tcl_dict(s):
     """The sizes as a Tcl `dict create` line for the Magic device script."""
-    return "dict create " + " ".join(f"{k} {s[k]:g}" for k in KEYS)
+    return "dict create " + " ".join(f"{k} {s[k]:g}" for k in size_keys(s))
 
 
 def params_text(s, cell, command):
@@ -110,7 +173,7 @@ def params_text(s, cell, command):
     cell, so that the benches of several cells can include them together."""
     lines = [f"* {cell}: sizes and bench bias as parameters for the benches.",
              f"* Generated by `{command}` (dibas/sizing.py); do not edit."]
-    values = {k: s[k] for k in KEYS}
+    values = {k: s[k] for k in size_keys(s)}
     values.update(s.get("bias", {}))
     lines += [f".param {cell}_{k} = {v:g}" for k, v in values.items()]
     return "\n".join(lines) + "\n"

@@ -1,13 +1,10 @@
-# Draw the input_stage's Magic devices, one GDS each, into $DIBAS_GDS/devices/.
-# The sizes come from $DIBAS_GDS/devices/sizes.tcl, which layout/Makefile writes with
-# `dibas tcl SIZING`: no size is written here. Run through the Makefile (from the project root):
-#   make -f layout/Makefile gds [SIZING=...] [GDS=...]
+# Magic's devices of one cell, a GDS each, drawn into $DIBAS_DEVICES from its sizes.tcl
 # Magic goes on after a Tcl error and exits 0, so every failure here ends in `exit 1`.
-if {![info exists env(DIBAS_GDS)]} {
-    puts stderr "devices.tcl: DIBAS_GDS (the GDS output folder) is not set; run it through layout/Makefile"
+if {![info exists env(DIBAS_DEVICES)]} {
+    puts stderr "devices.tcl: DIBAS_DEVICES (the devices folder) is not set; use `make gds`"
     exit 1
 }
-set out $env(DIBAS_GDS)/devices
+set out $env(DIBAS_DEVICES)
 
 proc emit {name body} {
     global out
@@ -16,6 +13,9 @@ proc emit {name body} {
     eval $body
     select top cell
     gds write $out/$name.gds
+    if {![file exists $out/$name.gds]} {
+        error "no $out/$name.gds written"
+    }
 }
 
 proc size {key} {
@@ -27,9 +27,9 @@ if {[catch {
     source $out/sizes.tcl
     # Magic's w is per finger: the sizing file holds the total width over nmos_ng fingers.
     # Vias off: the assembly wires Metal1/2 itself.
-    set wf [expr {double([size nmos_w_um]) / [size nmos_ng]}]
+    set finger [expr {double([size nmos_w_um]) / [size nmos_ng]}]
     emit nmos [list sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] \
-        [list w $wf l [size nmos_l_um] nf [size nmos_ng] guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]]]
+        [list w $finger l [size nmos_l_um] nf [size nmos_ng] guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]]]
     emit cmim [list sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
         [list w [size cap_w_um] l [size cap_l_um]]]]
     # bar 0 keeps CntB.h1 clean; guard off: the body is tied by the separate ptap1.

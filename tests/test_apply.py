@@ -57,6 +57,18 @@ def test_instance_not_in_schematic_refused():
         apply_text(SCH, _only({"Q1", "C1"}))
 
 
+def test_device_other_than_symbol_refused():
+    s = _only({"Q1", "M1"})
+    s["instances"]["M1"] = {"device": "rppd", "w": "res_w_um", "l": "res_l_um"}
+    with pytest.raises(SystemExit, match="M1 is rppd in the sizing file but "
+                       "sg13g2_pr/sg13_lv_nmos.sym in the schematic"):
+        apply_text(SCH, s)
+
+
+def test_device_entry_not_written():
+    assert "device=" not in apply_text(SCH, _only({"Q1", "Q2", "M1"}))
+
+
 def test_unclosed_block_refused():
     with pytest.raises(SystemExit, match="not closed"):
         apply_text(SCH.replace("Nx=4}", "Nx=4"), _only({"Q2"}))
@@ -79,8 +91,8 @@ def test_netlist_follows_a_changed_size(tmp_path):
     (home / ".xschem").mkdir(parents=True)
     env = dict(os.environ, HOME=str(home))
     res = subprocess.run(
-        ["make", "-f", "xschem/Makefile", "netlists", f"PY={sys.executable}",
-         f"SIZING={sizing}", f"SCH={tmp_path / 'xschem'}", f"CELLS={tmp_path / 'cells'}"],
+        ["make", "netlists", f"PYTHON={sys.executable}", f"SIZING_input_stage={sizing}",
+         f"SCH={tmp_path / 'xschem'}", f"CELLS={tmp_path / 'cells'}", f"LOG={tmp_path / 'log'}"],
         cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
     assert res.returncode == 0, res.stdout + res.stderr
     net = (tmp_path / "cells" / "input_stage.spice").read_text()
@@ -89,6 +101,9 @@ def test_netlist_follows_a_changed_size(tmp_path):
     assert re.search(r"^XQ1 .*\bNx=4\b", net, re.M), net
     assert re.search(r"^XQ2 .*\bNx=1\b", net, re.M), net
     assert net.splitlines()[0] == f"** sch_path: {tmp_path / 'xschem' / 'input_stage.sch'}"
+    params = (tmp_path / "cells" / "input_stage_params.spice").read_text()
+    assert ".param input_stage_nmos_w_um = 4\n" in params
+    assert ".param input_stage_nx_n = 1\n" in params
     assert (ROOT / "xschem" / "input_stage.sch").read_text() == before
 
 

@@ -13,11 +13,17 @@ nmos_ng = 2
 
 # Which instance of xschem/input_stage.sch takes which size: INSTANCE = {attribute = key}.
 [instances]
-Q1 = { Nx = "nx_p" }
-Q2 = { Nx = "nx_n" }
-C1 = { w = "cap_w_um", l = "cap_l_um" }
-C2 = { w = "cap_w_um", l = "cap_l_um" }
-R1 = { w = "res_w_um", l = "res_l_um" }
-R2 = { w = "res_w_um", l = "res_l_um" }
-M1 = { w = "nmos_w_um", l = "nmos_l_um", ng = "nmos_ng" }
-M2 = { w = "nmos_w_um", l = "nmos_l_um", ng = "nmos_ng" }
+Q1 = { device = "npn13G2", Nx = "nx_p" }
+Q2 = { device = "npn13G2", Nx = "nx_n" }
+C1 = { device = "cap_cmim", w = "cap_w_um", l = "cap_l_um" }
+C2 = { device = "cap_cmim", w = "cap_w_um", l = "cap_l_um" }
+R1 = { device = "rppd", w = "res_w_um", l = "res_l_um" }
+R2 = { device = "rppd", w = "res_w_um", l = "res_l_um" }
+M1 = { device = "sg13_lv_nmos", w = "nmos_w_um", l = "nmos_l_um", ng = "nmos_ng" }
+M2 = { device = "sg13_lv_nmos", w = "nmos_w_um", l = "nmos_l_um", ng = "nmos_ng" }
+
+# The bench's diode follows the pair's Nx, so each side still carries the reference current.
+[bias]
+ref_nx = 8
+ref_ma = 0.26
+cascode_gate_v = 1.05
