@@ -2,9 +2,9 @@
 
 A device is read from the GDS that its generator wrote: its bounding box and its pins, where a
 pin is the drawn metal shape that holds a terminal's label. Cell scripts place devices from
-those boxes and pins, mirror the P side about x = 0, and join pins with straps and via stacks
-whose cut sizes, enclosures, widths and areas come from the kit's rule deck. So a new size
-moves the layout and no coordinate of a device or wire is written in a cell script.
+those boxes and pins, mirror the P side about x = 0, and join pins with straps, via stacks and
+via arrays whose cut sizes, spaces, enclosures, widths and areas come from the kit's rule deck.
+So a new size moves the layout and no coordinate of a device or wire is written in a cell script.
 """
 import json
 import math
@@ -245,14 +245,16 @@ class Drawing:
         self.labels.append(((metal[0], LABEL_DATATYPE), name, db.DPoint(on_grid(x), on_grid(y))))
 
     def path(self, layer, points, width):
-        """A Manhattan wire through points; each segment runs width/2 past its ends so that
-        corners are filled."""
+        """A Manhattan wire through points, as its segments' boxes; each segment runs width/2
+        past its ends so that corners are filled."""
         h = width / 2
+        out = []
         for a, b in zip(points, points[1:]):
             if a.x != b.x and a.y != b.y:
                 raise PlaceError(f"place: wire segment {a} -> {b} is not horizontal or vertical")
-            self.box(layer, db.DBox(min(a.x, b.x) - h, min(a.y, b.y) - h,
-                                    max(a.x, b.x) + h, max(a.y, b.y) + h))
+            out.append(self.box(layer, db.DBox(min(a.x, b.x) - h, min(a.y, b.y) - h,
+                                               max(a.x, b.x) + h, max(a.y, b.y) + h)))
+        return out
 
     def strap(self, layer, a, b):
         """Join two pin boxes with a straight strap over the band they share in y (or in x)."""
@@ -276,6 +278,23 @@ class Drawing:
             for c in cut_array(m, pad):
                 self.box(CUT_ABOVE[m], c)
         return pad
+
+    def via_array(self, lower, upper, lower_wire, upper_wire):
+        """Join a wire on `lower` to one on `upper`: a square pad as wide as the narrower wire,
+        centred where they overlap, on every metal between, each level filled with n x n cuts."""
+        overlap = lower_wire & upper_wire
+        if overlap.empty():
+            raise PlaceError(f"place: wires {lower_wire} and {upper_wire} do not overlap")
+        side = min(min(w.width(), w.height()) for w in (lower_wire, upper_wire))
+        c = overlap.center()
+        region = db.DBox(c.x - side / 2, c.y - side / 2, c.x + side / 2, c.y + side / 2)
+        pad = stack_pad(lower, upper, region, area=False)
+        metals = METALS[METALS.index(lower):METALS.index(upper) + 1]
+        for m in metals[:-1]:
+            if cuts_per_side(m, min(pad.width(), pad.height())) < 2:
+                raise PlaceError(f"place: a {side:g} um wire from {m[0]}/{m[1]} up holds one "
+                                 "cut: too narrow for a via array")
+        return self.via_stack(lower, upper, region, area=False)
 
     def mirrored(self):
         out = Drawing()
@@ -317,18 +336,28 @@ def stack_pad(lower, upper, region, area=True):
     return snap_out(db.DBox(c.x - w / 2, c.y - h / 2, c.x + w / 2, c.y + h / 2))
 
 
+def _count(length, size, space):
+    return max(1, int((length + space + 1e-9) // (size + space)))
+
+
+def cuts_per_side(lower, side):
+    """How many cuts above `lower` a square pad of `side` um holds along each edge."""
+    size, space, space_big, nr, lo, hi = cut_rules(lower)
+    inner = side - 2 * max(lo, hi)
+    n = _count(inner, size, space)
+    if n > nr:  # an n x n array of more than nr needs the wider space (V1.b1, Vn.b1)
+        n = _count(inner, size, space_big)
+    return n
+
+
 def cut_array(lower, pad):
     """The cuts above `lower` that fit in a pad with their enclosures, centred on the grid."""
     size, space, space_big, nr, lo, hi = cut_rules(lower)
     inner = pad.enlarged(-max(lo, hi), -max(lo, hi))
-
-    def count(length, s):
-        return max(1, int((length + s + 1e-9) // (size + s)))
-
-    nx, ny = count(inner.width(), space), count(inner.height(), space)
+    nx, ny = _count(inner.width(), size, space), _count(inner.height(), size, space)
     if nx > nr and ny > nr:  # large arrays need the wider space (V1.b1, Vn.b1)
         space = space_big
-        nx, ny = count(inner.width(), space), count(inner.height(), space)
+        nx, ny = _count(inner.width(), size, space), _count(inner.height(), size, space)
     pitch = size + space
     x0 = inner.left + on_grid((inner.width() - (nx * pitch - space)) / 2, math.floor)
     y0 = inner.bottom + on_grid((inner.height() - (ny * pitch - space)) / 2, math.floor)

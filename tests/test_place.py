@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import place  # noqa: E402
-from place import M1, M2, M5, TM1, Device, Drawing, Placed, rule  # noqa: E402
+from place import M1, M2, M3, M4, M5, TM1, Device, Drawing, Placed, rule  # noqa: E402
 
 
 def fake_device(path, labels):
@@ -85,3 +85,63 @@ def test_mirrored_pin_lands_at_minus_x(tmp_path):
     assert m.pin("B").center().x == pytest.approx(3.5)
     assert m.pin("B").center().y == pytest.approx(p.pin("B").center().y)
     assert m.box == db.DBox(3.0, 2.0, 7.0, 4.0)
+
+
+def test_array_rules_from_the_deck():
+    # the widths below are worked from these values
+    assert (rule("Vn_a"), rule("Vn_b"), rule("Vn_b1"), rule("Vn_b1_nr")) == (0.19, 0.22, 0.29, 3)
+    assert (rule("V1_a"), rule("V1_b"), rule("V1_b1"), rule("V1_b1_nr")) == (0.19, 0.22, 0.29, 3)
+    assert (rule("V1_c1"), rule("Vn_c1")) == (0.05, 0.05)
+    assert (rule("TV1_a"), rule("TV1_b"), rule("TV1_c"), rule("TV1_d")) == (0.42, 0.42, 0.1, 0.42)
+
+
+def array_width(n, size, space, enclosure):
+    return n * size + (n - 1) * space + 2 * enclosure
+
+
+@pytest.mark.parametrize("lower", [M1, M2])
+def test_cuts_per_side(lower):
+    # 3 x 3 keeps the 0.22 um space; 4 x 4 and more need 0.29 um (V1.b1, Vn.b1)
+    three = array_width(3, 0.19, 0.22, 0.05)
+    four = array_width(4, 0.19, 0.29, 0.05)
+    assert place.cuts_per_side(lower, three) == 3
+    assert place.cuts_per_side(lower, four - 0.01) == 3  # 4 x 4 at 0.22 would fit here
+    assert place.cuts_per_side(lower, four) == 4
+    assert place.cuts_per_side(lower, 2.5) == 5
+
+
+def test_top_via_cuts_per_side():
+    two = array_width(2, 0.42, 0.42, 0.42)  # TopMetal1's enclosure on every side
+    assert place.cuts_per_side(M5, two - 0.005) == 1
+    assert place.cuts_per_side(M5, two) == 2
+    assert place.cuts_per_side(M5, 2.5) == 2
+
+
+@pytest.mark.parametrize("width,per_side", [(1.0, 2), (1.72, 3), (1.73, 4), (2.5, 5)])
+def test_via_array_fills_the_narrower_wire(width, per_side):
+    d = Drawing()
+    lower = db.DBox(0, -width / 2, 20, width / 2)  # a Metal2 run
+    upper = db.DBox(17, -5, 20, 10)                # a wider Metal4 drop across its end
+    pad = d.via_array(M2, M4, lower, upper)
+    assert pad.width() == pytest.approx(width) and pad.height() == pytest.approx(width)
+    for cut in ((29, 0), (49, 0)):
+        cuts = [b for layer, b in d.boxes if layer == cut]
+        assert len(cuts) == per_side ** 2
+        assert len({round(c.left, 3) for c in cuts}) == per_side
+        for c in cuts:
+            assert c.enlarged(0.05 - 1e-6, 0.05 - 1e-6).inside(pad)
+        if per_side > 3:
+            lefts = sorted({round(c.left, 3) for c in cuts})
+            assert min(b - a for a, b in zip(lefts, lefts[1:])) >= 0.19 + 0.29 - 1e-6
+
+
+def test_via_array_refuses_a_single_cut():
+    d = Drawing()
+    with pytest.raises(SystemExit, match="too narrow for a via array"):
+        d.via_array(M2, M3, db.DBox(0, 0, 10, 0.4), db.DBox(0, 0, 0.4, 10))
+
+
+def test_via_array_refuses_wires_apart():
+    d = Drawing()
+    with pytest.raises(SystemExit, match="do not overlap"):
+        d.via_array(M2, M3, db.DBox(0, 0, 10, 2), db.DBox(20, 0, 22, 10))
