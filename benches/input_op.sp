@@ -1,49 +1,63 @@
-input_stage operating point: VCE and VBC headroom, cascode VGS and bias current
-* signoff prepends models, .temp and .param vdd; this deck holds ideal bench elements only.
+input_stage operating point: VCE and VBC headroom, cascode VGS and each side's current
+* The diode-connected npn13G2 is a kit device that stands in for the bias reference, which is
+* not built; the other parts are ideal bench elements. signoff prepends the models, .temp,
+* .param vdd and the cell's sizes and bias (input_stage_params.spice).
 
 Xdut ep en op on vb vg 0 input_stage
 
 * supply
 VDD vdd 0 {vdd}
 
-* emitters to ground through ideal inductors: DC short, RF choke
+* emitter chokes
 LEP ep 0 1n
 LEN en 0 1n
 
-* outputs to vdd through ideal inductors; 0 V sources read the cascode drain currents
+* output chokes and current probes
 VIP vdd opl 0
 VIN vdd onl 0
 LOP opl op 1n
 LON onl on 1n
 
-* base bias: PTAT 0.26 mA (at 300 K) into a diode-connected copy of the input device
-BPTAT 0 vb I = 0.26m*(temper+273.15)/300
-XQB vb vb 0 0 npn13G2 Nx=4
+* PTAT reference into the diode
+BREF 0 vb I = input_stage_ref_ma * 1e-3 * (temper + 273.15) / 300
+XQB vb vb 0 0 npn13G2 Nx={input_stage_ref_nx}
 
-* cascode gate: VCE = VG - VGS; 1.05 V is the highest gate that stays below the 1.08 V
-* minimum supply. Planned on VGS ~0.75 V (VCE >= 0.3 V); simulated VGS is ~0.9 V at
-* slow_cold, so VCE is only ~0.15 V there (see vce_min_v).
-VVG vg 0 1.05
+* The gate source must stay below the lowest supply (1.08 V), so VCE = VG - VGS is all the
+* HBT gets. With VGS near 0.9 V at slow_cold that leaves about 0.15 V (vce_min_v).
+VVG vg 0 {input_stage_cascode_gate_v}
 
 .op
 
 .control
 set num_threads=1
 run
+
+* HBT headroom
 let vce_p = v(xdut.cp) - v(ep)
 let vce_n = v(xdut.cn) - v(en)
 let vce = min(vce_p, vce_n)
-* base-collector voltage: above 0 V the collector junction is forward-biased (saturation)
+* above 0 V the collector junction is forward-biased (saturation)
 let vbc_p = v(xdut.bp) - v(xdut.cp)
 let vbc_n = v(xdut.bn) - v(xdut.cn)
 let vbc = max(vbc_p, vbc_n)
-let vgs = min(v(vg) - v(xdut.cp), v(vg) - v(xdut.cn))
-let vds = min(v(op) - v(xdut.cp), v(on) - v(xdut.cn))
-let ic = 1000 * (i(vip) + i(vin)) / 2
+
+* cascode
+let vgs_p = v(vg) - v(xdut.cp)
+let vgs_n = v(vg) - v(xdut.cn)
+let vgs = min(vgs_p, vgs_n)
+let vds_p = v(op) - v(xdut.cp)
+let vds_n = v(on) - v(xdut.cn)
+let vds = min(vds_p, vds_n)
+
+* side currents
+let ic_p = 1000 * i(vip)
+let ic_n = 1000 * i(vin)
+
 echo "vce_min_v = $&vce"
 echo "vbc_max_v = $&vbc"
 echo "vgs_min_v = $&vgs"
 echo "vds_min_v = $&vds"
-echo "ic_ma = $&ic"
+echo "ic_p_ma = $&ic_p"
+echo "ic_n_ma = $&ic_n"
 .endc
 .end
