@@ -1,27 +1,30 @@
 """Own lumped model of a square TopMetal2 spiral over a Metal1 patterned ground shield.
 
-One pi section per spiral (the spiral is drawn by dibas/spiral.py and layout/spiral.py):
+We model each drawn spiral (dibas/spiral.py, layout/spiral.py) as one pi section: L, R_dc and
+R_skin in series between the ports, the winding capacitance C_w across them, and C_ox/2 in
+series with the shield's resistance R_sh from each port to the substrate. L comes from a
+closed form and is held against a Greenhouse sum over the drawn segments, and the model
+refuses the spiral when the two differ by more than 10 %. R is split so that each part
+follows temperature and sheet resistance its own way (DR14, DR19), and the model states L, R,
+Q and the port's Q at 24 GHz, and the self-resonance.
 
-    LA --[ L ]--[ R_dc ]--[ R_skin ]-- LB        series branch: models/inductors.spice
-    LA --| C_w |-- LB                            winding capacitance       } plain capacitors
-    LA --| C_ox/2 |--[ R_sh ]-- SUB, same at LB  oxide to the shield      } in the extracted
-                                                                           netlist (DR9)
+    LA --[ L ]--[ R_dc ]--[ R_skin ]-- LB        the inductor2 subcircuit, models/inductors.spice
+    LA --| C_w |-- LB                            plain capacitors and resistors
+    LA --| C_ox/2 |--[ R_sh ]-- SUB, same at LB  in the extracted netlist (DR9)
+
 L   the current-sheet expression of Mohan et al., *Simple Accurate Expressions for Planar
     Spiral Inductances* (1999), Table II square coefficients, for the turns, plus the pair of
     leads that cross the marker's margin (Greenhouse partial self and mutual inductances).
-    The modified Wheeler expression of the same paper and a Greenhouse sum over every drawn
-    segment are second estimates; a spiral whose Greenhouse sum differs from L by more than
-    10 % is refused.
-R   at 24 GHz, split in two parts that follow temperature and the TopMetal2 sheet resistance
-    differently (DR14, DR19): the DC part, linear in the sheet resistance (tc1 3.8e-3), and
-    the skin part, the rest of the 24 GHz resistance, which follows the square root of the
-    resistivity. The 24 GHz resistance puts the current in a skin of depth delta round each
-    segment's section; a side wall that faces the next turn (same current, 2 turns) carries
-    none (proximity effect).
-C   oxide capacitance of every segment to the shield (Sakurai and Tamaru's line-over-plane
-    expression, its fringe halved on a side that faces the next turn), the underpass's
-    overlap with the turn it crosses, the side-wall capacitance between turns weighted by the
-    square of the turn-to-turn voltage, and the leads' facing side walls.
+    The modified Wheeler expression of the same paper is a second estimate.
+R   at 24 GHz. The DC part is linear in the sheet resistance (tc1 3.8e-3). The skin part, the
+    rest of the 24 GHz resistance, follows the square root of the resistivity. The 24 GHz
+    resistance puts the current in a skin of depth delta round each segment's section, and
+    a side wall that faces the next turn (same current, 2 turns) carries none (proximity
+    effect).
+C   C_ox of every segment to the shield (Sakurai and Tamaru's line-over-plane expression, its
+    fringe halved on a side that faces the next turn). C_w from the underpass's overlap with
+    the turn it crosses, the side walls between turns weighted by the square of the
+    turn-to-turn voltage, and the leads' facing side walls.
 
 Process figures: TopMetal2 3.0 um, 11 mohm/sq (7.5 to 14.5), 3800 ppm/K from the SG13G2
 Process Specification, section 2.13; TopMetal1 2.0 um and 18 mohm/sq, TopVia2 1.1 ohm a cut,
@@ -52,7 +55,8 @@ H_SHIELD = {TM2: 11.23 - 1.46, TM1: 6.43 - 1.46}   # um, metal bottom to the shi
 H_TM1_TM2 = 11.23 - 8.43    # um, TopMetal1 top to TopMetal2 bottom
 
 GREENHOUSE_AGREEMENT = 0.10  # |L_greenhouse / L - 1| above this refuses the spiral
-SRF_RATIO = 2.5              # self-resonance at 2.5 x 24 GHz or more (architecture section 3)
+# DR17's 1.25 x for tank coils is not built yet, so every coil keeps 2.5 x
+SRF_RATIO = 2.5              # self-resonance at 2.5 x 24 GHz or more
 
 # Skin current crowds to a bar's edges: Wheeler's incremental-inductance rule (R = Rs/mu0 x
 # dL/dn, *Formulas for the Skin Effect*, 1942) on the bar's partial self-inductance

@@ -308,3 +308,94 @@ Findings from the project's own runs
      - ``tests/test_inductor.py::test_greenhouse_against_the_closed_forms_for_many_turns_and_grover_for_one``
        and ``::test_a_spiral_whose_estimates_disagree_is_refused_and_one_inside_is_kept``;
        the table and lines of ``dibas inductors`` in ``doc/inductors.md``.
+   * - P2
+     - The flow named ``input_stage`` in both sub-Makefiles, every cell's Magic devices went
+       to one ``build/gds/devices/`` folder, and every sizing file was asked for the input
+       stage's keys, so a second cell's ``nmos.gds`` would replace the first's and the
+       first cell would be assembled from the second's devices.
+     - medium
+     - The cells are a list (``CELL_NAMES``) with pattern rules, each cell draws into
+       ``build/gds/CELL/devices/``, and each sizing file is checked against its own
+       ``[instances]``, whose rows name their kit device (checked by ``dibas apply``
+       against the schematic's symbol); a key that no instance takes is refused.
+     - ``tests/test_cells_flow.py`` (the input stage and ``tests/cases/input_copy.toml``
+       built in one ``make`` call, each netlist and device GDS holding its own Nx and
+       width), ``tests/test_sizing.py`` (stray key, a second cell's keys, each device
+       limit just past its edge), ``tests/test_apply.py`` (device against symbol).
+   * - P3
+     - Via stacks had one cut per level: each cross-coupling capacitor reached the opposite
+       base through 37.49 ohm of wiring (52.55 ohm with the rppd head, below), against about
+       11 ohm of C1 reactance at 24 GHz and 18 ohm of rb, and the cell was extracted with
+       capacitance only, so no bench saw it.
+     - high
+     - RF wires are 2.5 um wide and change level through n x n via arrays sized from the
+       rule deck (``Drawing.via_array``); the RF cells set ``parasitics = "rc"``. The C1
+       path's wiring is now 1.82 ohm, EP to C1 1.87 ohm (was 5.97), area 1781.1 to
+       2140.1 um^2. Magic's resistance network cannot place an npn13G2's terminals, so each
+       base hangs behind the rppd's 15.06 ohm head contact in the extracted netlist:
+       ``magic:rc_extraction`` in ``signoff/pending``.
+     - ``tests/test_place.py`` (cut counts at 1.30, 1.72, 1.73 and 2.5 um, TopVia1 at
+       2.095, 2.1 and 2.5 um); ``extract/path_resistance.py`` with
+       ``tests/test_path_resistance.py``; the before and after runs in
+       ``doc/input_stage.md`` (RF wiring and via arrays); ``signoff run`` pex with rc.
+   * - P4
+     - Bench ``input_op`` wrote the bias diode's Nx, the 0.26 mA reference and the 1.05 V
+       cascode gate itself, so the Nx 8 size doubled its bias and a quarter-area build would
+       not follow; it printed the mean of the two sides' currents, which hides a one-sided
+       fault.
+     - medium
+     - The sizing file holds the benches' ideal bias in ``[bias]``; ``dibas params``
+       writes sizes and bias as ``.param`` lines to ``cells/CELL_params.spice`` in
+       ``make netlists``, signoff includes it through ``$cells``, so a second size brings its
+       own; the bench prints ``ic_p_ma`` and ``ic_n_ma``.
+     - ``tests/test_input_op.py``: no bench line repeats a size or bias value, a run without
+       the params file or its ``[bias]`` fails, each side's current against the reference law,
+       and Nx 4/1 in both orders (0.2401 and 0.0629 mA).
+   * - P5
+     - ``tests/test_input_op.py`` asserted ``vbc_max_v > 0``, which holds only while the
+       input HBT saturates (the fix of DR11 would fail it), wrote the cascode's sizes itself
+       and allowed 10 % (86 mV) on VGS.
+     - medium
+     - The sizes are read from ``cells/input_stage.spice``, VGS is held within 5 mV and VBC
+       within 1 mV of a lone device, and the sign assertion is gone (a swapped sign misses
+       the lone npn13G2 by far more).
+     - ``tests/test_input_op.py``.
+   * - P6
+     - ``export PDK ?= ihp-sg13g2`` kept the machine's ``PDK=sky130A``, so xschem sourced
+       another kit's menus and DRC files; ``.ci/run`` forced it as a work-around.
+     - medium
+     - Every Makefile forces ``PDK := ihp-sg13g2``; the work-around in ``.ci/run`` is gone,
+       and the ngspice tests write their own ``.spiceinit`` and model lines.
+     - ``tests/test_cells_flow.py`` (``PDK=nokit`` in the environment still reaches xschem
+       and Magic as ``ihp-sg13g2``); ``tests/test_input_op.py`` runs with ``PDK=nokit``.
+   * - P7
+     - A new user met the prerequisites after the first command, 70 lines of Magic banners
+       before the verdict, no pointer to the per-corner results, tracked files rewritten
+       without a word, two silent minutes in ``make test``, and no picture of a layout,
+       whose GDS is not committed.
+     - low
+     - README opens with the prerequisites and says what ``make`` prints and rewrites; the
+       tools' output goes to logs under ``build/``; ``make test`` prints a line per fresh
+       tt condition; ``make layout-figures`` draws ``doc/figures/layout_*.png`` with
+       ``layout/figures.py``.
+     - ``tests/test_layout_figures.py`` (the script refuses a missing, garbled or empty GDS
+       and leaves no old PNG); a clean ``git status`` after ``make`` on a fresh clone.
+   * - P8
+     - ``xschem/input_stage.sch`` joined every device through ``lab_pin`` labels, so the
+       cross-coupling and the cascode could not be seen.
+     - low
+     - Redrawn with the signal path as wires, labels only for ports and rails; the netlist
+       is unchanged byte for byte; ``doc/figures/input_stage_schematic.png``
+       (``xschem/figure.py``).
+     - ``tests/test_schematics.py`` (no signal net joined by ``lab_pin``, no pin on an
+       unnamed net); lvs of input_stage in ``signoff run``.
+   * - P9
+     - Documents quoted a study outside the project, out-of-date verdicts and targets that
+       do not exist, gave the characterisation findings as prose, and left two floating
+       1.3 fF nets of the extracted input stage unexplained.
+     - low
+     - Each figure names a run in the project or is dropped; the findings are a table; the
+       floating nets are each rppd's body (0.5 x 10 um poly), which Magic keeps as a node
+       of its own because the resistor is written with its terminals only, about 0.03 fF
+       of coupling (``doc/input_stage.md``).
+     - ``doc/characterisation.md``, ``doc/input_stage.md``; none by test.

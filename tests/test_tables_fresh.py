@@ -1,6 +1,7 @@
 """A fresh run of the nine tt conditions equals the committed tables (CI runs this; the full
 27 are `make tables`)."""
 
+import contextlib
 import subprocess
 import sys
 from pathlib import Path
@@ -16,14 +17,37 @@ ROOT = Path(__file__).resolve().parent.parent
 REL, ABS_OF_COLUMN = 1e-3, 1e-6
 
 
+def show(config, line, first):
+    """Writes a line to the terminal past pytest's capture, so a long run shows its progress."""
+    capture = config.pluginmanager.getplugin("capturemanager")
+    reporter = config.pluginmanager.getplugin("terminalreporter")
+    with capture.global_and_fixture_disabled() if capture else contextlib.nullcontext():
+        if reporter is None:
+            print(line, flush=True)
+            return
+        # under -q the dots carry no path, so the reporter does not end their line itself
+        if first and not reporter.showfspath:
+            reporter.write("\n")
+        reporter.write_line(line)
+
+
 @pytest.fixture(scope="module")
-def fresh(tmp_path_factory):
+def fresh(tmp_path_factory, pytestconfig):
     out = tmp_path_factory.mktemp("tables")
-    run = subprocess.run([sys.executable, "-m", "dibas", "characterise", "--conditions", "tt",
-                          "--jobs", "2", "--out", str(out), "--work", str(out / "work")],
-                         cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    assert run.stdout.count("[") == 9    # a progress line per condition
+    command = [sys.executable, "-m", "dibas", "characterise", "--conditions", "tt",
+               "--jobs", "2", "--out", str(out), "--work", str(out / "work")]
+
+    # stderr goes to a file, because a full pipe that nobody reads would stall the run
+    lines = []
+    with open(out / "stderr.txt", "w+") as errors:
+        with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=errors,
+                              text=True) as run:
+            for line in run.stdout:
+                lines.append(line)
+                show(pytestconfig, line.rstrip("\n"), first=len(lines) == 1)
+        errors.seek(0)
+        assert run.returncode == 0, errors.read()
+    assert "".join(lines).count("[") == 9    # a progress line per condition
     return out
 
 

@@ -11,39 +11,132 @@ sg13_lv_nmos mixer and open-drain IF buffers. The specification is the locked
 `signoff/frontend_diff.limits.toml`; what is not met or not built yet is listed in
 `signoff/pending`.
 
-Built so far: the input stage (`input_stage`): xschem schematic, layout from Magic's
-generators and the kit's npn13G2 PCell placed with klayout.db from the devices' boxes and
-pins, and its operating-point bench. Its sizes are written once, in `sizing/input_stage.toml`;
-`dibas apply` writes them into the schematic and the layout scripts read the same file. The
-design review's findings and what covers each are in `doc/design_review.rst`.
+Built so far:
 
-DIBAS's device tables are built: npn13G2 by collector current density (Nx 1 and 4, fT, the
-capacitances, rb and the 24 GHz noise parameters), sg13_lv_nmos by VGS (gm/ID, fT, Cgg) and as
-a switch, and rppd, rsil and cap_cmim, at all 27 conditions (three processes, -40/27/125 C,
-1.08/1.2/1.32 V), committed under `tables/` with their generator. How they are made, their
-checks, figures and findings are in `doc/characterisation.md`.
+- The input stage (`input_stage`): xschem schematic, layout from Magic's generators and the
+  kit's npn13G2 PCell placed with klayout.db from the devices' boxes and pins, and its
+  operating-point bench. Its sizes are written once, in `sizing/input_stage.toml`; `dibas
+  apply` writes them into the schematic and the layout scripts read the same file. See
+  `doc/input_stage.md`.
+- Device tables of npn13G2 (by collector current density, Nx 1 and 4: fT, the capacitances,
+  rb and the 24 GHz noise parameters), sg13_lv_nmos (by VGS: gm/ID, fT, Cgg; and as a switch),
+  rppd, rsil and cap_cmim at all 27 conditions (three processes, -40/27/125 C,
+  1.08/1.2/1.32 V), committed under `tables/` with their generator. See
+  `doc/characterisation.md`.
+- The inductors: square TopMetal2 spirals of one or two turns over a slotted Metal1 shield,
+  a lumped model with its stated Q at 24 GHz (subcircuit `models/inductors.spice`), the
+  front-end's four coils chosen by `dibas inductors`, and `dibas check-spirals GDS NETLIST`,
+  which holds each drawn spiral to its netlist instance and its shield. The test cell
+  `spiral_la` (one spiral of La) passes DRC, LVS through the kit's KLayout deck, and pex on
+  the netlist that `make extracted` builds. See `doc/inductors.md`.
 
-The inductors are the project's own: square TopMetal2 spirals of one or two turns over a
-slotted Metal1 shield (`dibas/spiral.py`, drawn by `layout/spiral.py`), a lumped model with
-its stated Q at 24 GHz (`dibas/inductor.py`; subcircuit `models/inductors.spice`, L and R only,
-R in a DC and a skin part that follow temperature and the TopMetal2 sheet resistance), the
-front-end's four coils chosen by `dibas inductors` (`sizing/inductors.toml`), and
-`dibas check-spirals GDS NETLIST`, which holds each drawn spiral to its netlist instance and
-its shield and prints its leads. The test cell `spiral_la` (one spiral of la) passes DRC, LVS
-through the kit's KLayout deck, and pex on the netlist that `make extracted` builds (Magic's
-extraction without the spiral, plus the model's spiral, capacitances and leads). See
-`doc/inductors.md`.
+The design review's findings and what covers each are in `doc/design_review.rst`.
 
-## Set-up and use on a fresh machine
+## What the machine needs
 
-Main job (makes the venv; DIBAS chooses the spirals and writes their model; then netlists,
-layout, the extracted netlists of cells with spirals, and the sign-off of what exists):
+Check these before the first command:
+
+| what | how it is found | checked by |
+|---|---|---|
+| the ihp-sg13g2 kit | `$PDK_ROOT/ihp-sg13g2` | `ls $PDK_ROOT/ihp-sg13g2/libs.tech` |
+| a Python 3.11 or later that has KLayout's module | `$PYTHON_EXE`; the venv is made from it with its system packages | `$PYTHON_EXE -c 'import klayout.db'` |
+| the project's sign-off | `signoff` on PATH | `signoff help` |
+| ngspice 45, xschem, Magic and KLayout | on PATH | `ngspice -v`, `xschem -v`, `magic --version`, `klayout -v` |
+| PyPI | reached by pip on the first `make`, which installs numpy, spicelib, pytest and matplotlib into `.venv` | |
+
+The kit's xschem and ngspice set-up read the kit's name from `$PDK`. Some machines set it to
+another kit. The Makefiles force `ihp-sg13g2`, so give `PDK=ihp-sg13g2` only where you start a
+tool yourself.
+
+## Build and sign off
 
     make
 
-Tests (makes the venv from `$PYTHON_EXE`, which has klayout, then runs pytest):
+It takes about half a minute on an idle machine, the first run's `.venv` included. It runs
+`dibas inductors` (the spirals and their model), writes the netlists, draws the GDS, extracts
+the cells with spirals and runs `signoff run signoff/frontend_diff.toml`. The tools' own output
+goes to log files (`build/log/CELL.xschem.log`, `build/gds/CELL/magic.log`,
+`build/log/spiral_la_core.extract.log`), and a step that fails prints the end of its log. signoff prints a line for each check and ends with the
+verdict. Today the verdict is
+
+    SIGNOFF OPEN frontend_diff (not signed off): 4 passed; open: lvs, spec; not applicable: lef, rebuilt, goals
+
+and `make` exits 0. OPEN means that everything that failed is listed in `signoff/pending`,
+each row with its worst figure and its cause. Only `SIGNOFF PASS` is signed off. `SIGNOFF
+FAIL` means that something failed that the pending list does not cover, and `make` stops with
+an error.
+
+The results are under `build/signoff/frontend_diff/`, which every `signoff run` empties first:
+
+| file | holds |
+|---|---|
+| `spec/table.md` | each row of the specification: its limit, the worst value and the corner where it falls, the least and greatest values, and whether it was met |
+| `spec/values.csv` | every figure at every corner, with the netlist it was measured on |
+| `report.json` | the verdict, the figures (cell areas among them) and every check with its items |
+| the other folders (`cells/`, `drc/`, `spec/input_op/`, `faults/`, ...) | each tool's script, command line and log |
+
+The layouts are in `build/gds/` and the extracted netlists of the cells with spirals in
+`build/extracted/`.
+
+`make` rewrites these committed files from their sources:
+
+| file | written by | from |
+|---|---|---|
+| `xschem/input_stage.sch` | `dibas apply` | `sizing/input_stage.toml` |
+| `cells/input_stage.spice` | xschem | the schematic |
+| `cells/input_stage_params.spice` | `dibas params` | `sizing/input_stage.toml` |
+| `models/inductors.spice`, `sizing/inductors.toml`, the coil table in `doc/inductors.md` | `dibas inductors` | `dibas/inductor.py` and the coils' targets |
+
+A clean `git status` after `make` means that they all still match their sources. If one of
+them shows as changed, a source changed, and the rewritten file belongs in the same commit.
+
+## Tests
 
     make test
+
+It takes 2 to 3 minutes on 2 cores. Most of it is the nine tt conditions of the device
+tables, rerun and compared with the committed ones (`tests/test_tables_fresh.py`), which
+print a line per condition as each one ends.
+
+## Looking at the design
+
+The schematic opens in xschem with the kit's rc file:
+
+    PDK=ihp-sg13g2 xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc xschem/input_stage.sch
+
+With `PDK` set to another installed kit, this rc file loads that kit's menus, DRC script and
+models. Change a size in `sizing/input_stage.toml`, never in the schematic, because `dibas
+apply` overwrites the devices' attributes on the next `make`. A netlist written from
+xschem's menu goes to `simulations/`; `make netlists` writes `cells/`.
+
+The layout opens in KLayout with the SG13G2 technology, so its layers show by the kit's names
+and colours (after `make`, which writes the GDS):
+
+    klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt build/gds/input_stage.gds
+
+The GDS is not committed, but a picture of each built layout is
+(`doc/figures/layout_input_stage.png`, `doc/figures/layout_spiral_la.png`), drawn by
+`layout/figures.py` in the kit's layer colours with
+
+    make layout-figures
+
+and so is a picture of the schematic (`doc/figures/input_stage_schematic.png`, drawn by
+`python xschem/figure.py xschem/input_stage.sch doc/figures/input_stage_schematic.png`, which
+needs Debian's imagemagick).
+
+## Adding a cell
+
+A cell is `sizing/CELL.toml` (its sizes, the `[instances]` that take them with each one's kit
+device, and the benches' ideal bias in `[bias]`), `xschem/CELL.sch`, and `layout/CELL.py` where
+it has a layout. Add its name to `CELL_NAMES` in the Makefile: `make netlists gds` then builds
+it beside the others, its devices in `build/gds/CELL/devices/`. A second size of a cell builds
+elsewhere without touching the committed files:
+
+    make netlists gds SIZING_input_stage=tests/cases/input_stage_wide.toml \
+        SCH=build/wide/xschem CELLS=build/wide/cells GDS=build/wide/gds
+    signoff run signoff/frontend_diff.toml -D cells=build/wide/cells -D gds=build/wide/gds --only drc,lvs
+
+## Other jobs
 
 Device tables at the 27 conditions (about 80 s on 8 cores; `JOBS=N` sets the workers), their
 figures, and the design review's questions answered from them:
@@ -52,20 +145,9 @@ figures, and the design review's questions answered from them:
     make figures
     .venv/bin/dibas findings
 
-`.ci/run` runs `make test` (which reruns the nine tt conditions and compares them with the
-committed tables), builds netlists, GDS and the extracted netlists (`make extracted`), runs
-`signoff run signoff/frontend_diff.toml` and prints `signoff/pending`; it passes on
-SIGNOFF PASS or OPEN and fails otherwise.
-
-## Tools
-
-- `signoff` (on the machine's PATH) is the project's sign-off; the project needs it. Its last
-  line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
-  that failed is on the pending list.
-- ngspice 45, xschem, Magic and KLayout (its Python module in `$PYTHON_EXE`), with the
-  ihp-sg13g2 kit under `$PDK_ROOT`.
-- Python packages, installed into `.venv` from PyPI by `make`: numpy, spicelib (runs
-  ngspice), pytest and matplotlib (the figures).
+`.ci/run` is what CI runs: `make test`, then the netlists, GDS and extracted netlists,
+`signoff run signoff/frontend_diff.toml` and `signoff/pending`. It passes on SIGNOFF PASS or
+OPEN and fails otherwise.
 
 ## Layout of the repository
 
@@ -74,13 +156,13 @@ SIGNOFF PASS or OPEN and fails otherwise.
 | `sizing/` | device sizes, the one place each is written, with the instances that take them |
 | `xschem/` | schematics and symbols; `make netlists` runs `dibas apply`, then xschem writes `cells/` |
 | `cells/` | SPICE netlists that LVS and the benches use (written by xschem, committed) |
-| `layout/` | Magic Tcl (devices) and klayout.db scripts (placement, wiring, spirals); `make gds` |
+| `layout/` | Magic Tcl (devices) and klayout.db scripts (placement, wiring, spirals, layout pictures); `make gds` |
 | `extract/` | the netlists that cells with spirals sign off on; `make extracted` |
 | `models/` | the `inductor2` subcircuit, written by `dibas inductors` |
 | `benches/` | ngspice decks that signoff runs at every corner |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `dibas/` | the Python package (`dibas apply`, `dibas tcl`, `dibas characterise`, `dibas findings`, `dibas figures`, `dibas inductors`, `dibas check-spirals`) |
+| `dibas/` | the Python package (`dibas apply`, `dibas params`, `dibas tcl`, `dibas characterise`, `dibas findings`, `dibas figures`, `dibas inductors`, `dibas check-spirals`) |
 | `tables/` | device tables at the 27 conditions, written by `dibas characterise` (`make tables`) |
-| `doc/` | design notes and the review table `doc/design_review.rst` |
+| `doc/` | design notes, their figures and the review table `doc/design_review.rst` |
 | `studies/` | short simulations run once outside CI, each with its deck and result |
 | `tests/` | pytest; inputs that the project writes in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` |

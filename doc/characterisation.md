@@ -17,7 +17,8 @@ condition and Nx, one VBE sweep and 20 small-signal decks of five bias points ea
 for the nmos bias table, the switch table and the passives. One thread a run, one run folder a
 condition and device under `build/characterise/`, seed 1, DC iteration limits by count
 (`dibas/spice.py`). CI reruns the nine tt conditions (`tests/test_tables_fresh.py`, 2 workers,
-96 s on this machine) and compares them with the committed files.
+105 s on 2 cores on 2026-12-23, a line printed per condition) and compares them with the
+committed files.
 
 A condition is a process (MOS tt/ss/ff taken with HBT, resistor and capacitor typ/wcs/bcs),
 a temperature (-40, 27, 125 C) and a supply (1.08, 1.2, 1.32 V); its name reads
@@ -102,49 +103,54 @@ sg13_lv_nmos fT against VGS at VDS 0.5 V, with the cascode's 48 GHz:
 
 ## Findings
 
-From the committed tables (`tables/hbt_ft_peak.csv`, `dibas findings`):
+Every figure below comes from the committed tables of the run above (`make tables`,
+2026-12-22). The run column names the table, or `dibas findings`, which reads the tables and
+prints the DR3 and DR10 answers for every condition.
 
-- **Where the fT peak sits.** Nx 4 at VCE = 1.2 V, tt_27_1v20: 349.9 GHz at 39.9 mA/um^2.
-  The density barely moves: 34.8 to 42.1 mA/um^2 over all 27 conditions at VCE = supply.
-  The peak fT moves a lot: about -50 to -65 GHz per temperature step (tt 400.1 / 349.9 /
-  294.2 GHz at -40 / 27 / 125 C, 1.2 V), about +2 GHz per 0.12 V of supply, and with
-  process from 239.3 GHz (ss_125_1v08) to 492.4 GHz (ff_m40_1v32). Lower VCE pulls the peak
-  down and to lower density (Nx 4, tt_27_1v20: 213 GHz at 9.5 mA/um^2 at VCE 0.2 V,
-  310 GHz at 26.7 mA/um^2 at 0.5 V). A second stage or buffer biased at 35 mA/um^2 sits on
-  or just below the peak at every condition.
-- **DR3, the cascode's VGS for fT >= 2 x 24 GHz.** At VDS 0.5 V, the review's question,
-  sg13_lv_nmos reaches 48 GHz at 0.80 (ff) to 0.98 V (ss_27) and never at 125 C: its fT there
-  tops out at 46.1 GHz (tt), 42.2 GHz (ss) and 46.8 GHz (ff). At VDS equal to the supply,
-  where the AC-coupled cascode of DR11 sits (drain at VDD through La, source at VSS through
-  Lfs), it reaches 48 GHz at every condition, from 0.706 V (ff_27_1v32) to 1.014 V at
-  ss_125_1v08: the cascode's gate needs 1.014 V over its source at slow_hot, 66 mV under the
-  1.08 V supply. The review's 0.80 V at ss, -40 C, 0.5 V reads 0.931 V here (this run: W 10 um
-  in 1 um fingers, `rfmode=1`). Issue 9's sizing has to take this: either the cascode runs
-  near the rail at slow_hot, or the rule is met with less margin than planned.
-- **DR10, fT of the Nx 4 input pair at 0.26 mA** (VCE at the supply): 70.2 GHz at
-  tt_27_1v20 (the plan's 67 GHz), 76.9 GHz at slow_cold, least 46.9 GHz at ss_125_1v08. With
-  the planned PTAT current (0.26 mA x T/300 K: 0.202 mA at -40 C, 0.345 mA at 125 C) the
-  least is 58.7 GHz, again at ss_125_1v08, and the most 84.0 GHz at ff_m40_1v32. The pair
-  stays far below its peak density (about 1 mA/um^2 against 35 to 42), as DR10 says.
-- **Input pair, other figures at 0.26 mA, Nx 4, VCE = supply:** NFmin at 24 GHz 0.90 dB at
-  tt, 1.65 dB at slow_hot, 0.47 dB at fast_cold; rb 18.1 ohm at tt (13.5 to 23.7 over the
-  corners); beta 821 at tt, 270 at slow_hot, 3458 at fast_cold.
-- **sg13_lv_nmos gm/ID at 10 uA/um, VDS 0.5 V:** 12.5 /V at tt, 11.2 slow_hot, 13.5
-  fast_cold, 13.8 slow_cold, 11.1 fast_hot; the VGS that gives 10 uA/um moves by about 0.2 V
-  over the corners. As a switch (VGS = vdd): Ron x W 699 ohm um at tt, 550 at fast_cold, 1069
-  at slow_hot; Cgg 2.10 fF/um on and 1.32 off at tt.
-- **Passives:** rppd 231.8 (ff_m40) to 291.9 ohm/sq (ss_125), rsil 4.78 to 10.43 ohm/sq,
-  cap_cmim 1.350 to 1.651 fF/um^2 (the perimeter part stays 0.040 fF/um). The tables read
-  the kit's corner files, whose rppd at res_wcs (286 ohm/sq) and res_bcs (234) sit just
-  outside the Process Specification's 235 to 285.
+| finding | figure | condition | run |
+|---|---|---|---|
+| npn13G2 fT peak | 349.9 GHz at 39.9 mA/um^2 | Nx 4, VCE 1.2 V, tt_27_1v20 | `tables/hbt_ft_peak.csv` |
+| density of the fT peak | 34.8 to 42.1 mA/um^2 | Nx 4, VCE = supply, all 27 conditions | `tables/hbt_ft_peak.csv` |
+| peak fT against temperature | 400.1, 349.9 and 294.2 GHz (about -50 to -65 GHz a step) | tt, 1.2 V, at -40, 27 and 125 C | `tables/hbt_ft_peak.csv` |
+| peak fT against supply | about +2 GHz per 0.12 V | Nx 4, VCE = supply | `tables/hbt_ft_peak.csv` |
+| peak fT against process | 239.3 to 492.4 GHz | ss_125_1v08 to ff_m40_1v32 | `tables/hbt_ft_peak.csv` |
+| peak at lower VCE | 213 GHz at 9.5 mA/um^2 (VCE 0.2 V), 310 GHz at 26.7 mA/um^2 (VCE 0.5 V) | Nx 4, tt_27_1v20 | `tables/hbt_ft_peak.csv` |
+| DR3: sg13_lv_nmos VGS for fT >= 48 GHz, VDS 0.5 V | 0.80 V (ff) to 0.98 V (ss_27); never at 125 C, where fT tops out at 46.1 GHz (tt), 42.5 GHz (ss; 42.2 GHz at 1.08 V, where the VGS sweep ends) and 46.8 GHz (ff) | VDS 0.5 V | `dibas findings`, `tables/nmos/` |
+| DR3: the same at VDS = supply | 0.706 V (ff_27_1v32) to 1.014 V (ss_125_1v08) | VDS = vdd | `dibas findings` |
+| DR3: the finding's own case | 0.931 V, where the design review has 0.80 V | ss_m40 at each supply, VDS 0.5 V, W 10 um in 1 um fingers, `rfmode=1` | `dibas findings` |
+| DR10: fT of the Nx 4 input pair at 0.26 mA | 70.2 GHz at tt (DR10 estimates 67 GHz), 76.9 GHz at slow_cold, least 46.9 GHz at ss_125_1v08 | VCE = supply | `dibas findings` |
+| DR10: the same at 0.26 mA x T/300 K | least 58.7 GHz at ss_125_1v08, most 84.0 GHz at ff_m40_1v32 | 0.202 mA at -40 C, 0.345 mA at 125 C, VCE = supply | `dibas findings` |
+| input pair NFmin at 24 GHz | 0.90 dB at tt, 1.65 dB at slow_hot, 0.47 dB at fast_cold | 0.26 mA, Nx 4, VCE = supply | `tables/hbt/` |
+| input pair rb | 18.1 ohm at tt, 13.5 to 23.7 ohm over the corners | 0.26 mA, Nx 4, VCE = supply | `tables/hbt/` |
+| input pair beta | 821 at tt, 270 at slow_hot, 3458 at fast_cold | 0.26 mA, Nx 4, VCE = supply | `tables/hbt/` |
+| sg13_lv_nmos gm/ID at 10 uA/um | 12.5 /V at tt, 11.2 at slow_hot, 13.5 at fast_cold, 13.8 at slow_cold, 11.1 at fast_hot; its VGS moves by about 0.2 V | VDS 0.5 V, the five corners | `tables/nmos/` |
+| switch Ron x W | 699 ohm um at tt, 550 at fast_cold, 1069 at slow_hot | VGS = vdd | `tables/nmos_switch/` |
+| switch Cgg | 2.10 fF/um on, 1.32 fF/um off | tt | `tables/nmos_switch/` |
+| rppd sheet resistance | 231.8 (ff_m40) to 291.9 ohm/sq (ss_125) | all 27 conditions | `tables/passives/` |
+| rsil sheet resistance | 4.78 to 10.43 ohm/sq | all 27 conditions | `tables/passives/` |
+| cap_cmim | 1.350 to 1.651 fF/um^2, perimeter part 0.040 fF/um throughout | all 27 conditions | `tables/passives/` |
+
+What they mean for the design:
+
+- A second stage or buffer biased at 35 mA/um^2 sits on or just below the fT peak at every
+  condition, because the peak's density barely moves while its fT moves a lot.
+- The AC-coupled cascode of DR11 sits at VDS = supply (drain at VDD through La, source at
+  VSS through Lfs), so its gate needs 1.014 V over its source at slow_hot, 66 mV under the
+  1.08 V supply. DIBAS's sizing (`unbuilt:dibas:sizing` in `signoff/pending`) has to take
+  this: either the cascode runs near the rail at slow_hot, or the rule is met with a smaller
+  margin.
+- The input pair stays far below its peak density (about 1 mA/um^2 against 35 to 42), as
+  DR10 says.
+- The tables read the kit's corner files, whose rppd at res_wcs (286 ohm/sq) and res_bcs
+  (234) sit just outside the Process Specification's 235 to 285 ohm/sq.
 
 ## Not covered here
 
 - Mismatch: the tables are at the corners' mean; the kit's mismatch sections are not run.
-- VDSsat is not tabulated; the headroom rule of issue 9 (VDS >= VDSsat + 0.1 V) needs it from
-  the sizing's own run or a later column.
+- VDSsat is not tabulated. The sizing's headroom rule (VDS >= VDSsat + 0.1 V at slow_cold and
+  slow_hot, DR18 and DR20) needs it from the sizing's own run or a later column.
 - One NMOS geometry (10 um in 1 um fingers) and two HBT sizes (Nx 1 and 4); other widths and
   finger counts scale from these only approximately (the fringe and gate-resistance parts do
   not scale with W).
 - The crossings (fast devices with slow passives and the reverse) are not among the 27
-  conditions; `make crossings` (plan section 7) runs them later.
+  conditions. The crossings run (DR16, not built yet) will cover them.

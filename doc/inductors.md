@@ -59,7 +59,7 @@ Each by `tests/test_inductor.py`:
 |---|---|---|
 | current-sheet L, n 2, w 8, s 2, d 40 | the expression worked step by step in the test: 364.0 pH, plus the leads 5.52 pH | 0.3 pH |
 | R at 24 GHz and Q, one turn, w 10, d 40 | worked step by step in the test: 207.5 um of TopMetal2, skin depth 0.5902 um, section 13.951 um^2 | 0.2 % |
-| Q over temperature | skin-limited Q 16 at 27 C: 13.66 at 125 C, 18.53 at -40 C (architecture, section 3); all-DC: 16 / 1.372 | 0.01 |
+| Q over temperature | skin-limited Q 16 at 27 C falls as the square root of the resistivity, 16 / sqrt(1 + 3.8e-3 (T - 27 C)): 13.66 at 125 C, 18.53 at -40 C (DR19); all-DC: 16 / 1.372 | 0.01 |
 | Greenhouse sum | Mohan's current sheet for four to eight turns | within 6 % |
 | Greenhouse sum, one square loop | Grover's loop of rectangular section: 85.2 pH | 3 % |
 | partial mutual inductance | numerical double integral of Neumann's formula | 0.2 % |
@@ -109,9 +109,10 @@ were two-turn differential spirals simulated with FastHenry). lc and ld are not:
 of 245 or 305 pH wide enough for Q above 30 self-resonates under 60 GHz (best 57.9 and
 51.2 GHz), and the wide two-turn spirals are refused by the 10 % rule, so what is left are
 narrow two-turn spirals with Q 6.5 and 13.0. Three searches were run for them (the grid above;
-widths to 30 um; spaces to 8 um, which is the grid now): only the third kept any. Issue 9 sizes
-Ld, Lfc, Lfs and La for the stage's own nodes, so the table's values are starting points;
-`unbuilt:cell:spirals` in `signoff/pending` carries the lc and ld figures.
+widths to 30 um; spaces to 8 um, which is the grid now): only the third kept any. DIBAS's
+sizing, which is not built yet, will size Ld, Lfc, Lfs and La for the stage's own nodes, so the
+table's values are starting points. `unbuilt:cell:spirals` in `signoff/pending` carries the
+lc and ld figures.
 
 ## The spiral cell and its sign-off
 
@@ -119,6 +120,8 @@ Ld, Lfc, Lfs and La for the stage's own nodes, so the table's values are startin
 and the geometry from `sizing/inductors.toml`) with its shield, its tie and TopMetal2 leads of
 20 um from the marker's edge to the pins LA and LB (`layout/spiral.py`; schematic
 `cells/spiral_la.spice`: `XL1 LA LB VSS inductor2 w=20u s=2u d=63.81u nr_r=1`).
+
+![spiral_la layout](figures/layout_spiral_la.png)
 
 - The shield: Metal1 fingers 1.0 um wide with slots of the kit's M1.e (0.22 um), normal to
   the turn above them in four triangular sectors split along the diagonals (staircase ends,
