@@ -3,7 +3,7 @@
 DR3: the least VGS at which sg13_lv_nmos reaches fT >= 2 x 24 GHz, at VDS 0.5 V (the
 review's question) and at VDS = the supply (the AC-coupled cascode of DR11 has its drain at VDD
 through La and its source at VSS through Lfs), and the condition that needs the most.
-DR10: fT of the Nx = 4 input pair at 0.26 mA, and at the planned PTAT current
+DR10: fT of the Nx = 4 input pair at 0.26 mA, and at the PTAT current of the bench bias
 (0.26 mA x T / 300 K), with VCE at the supply (the AC-coupled cascode leaves the HBT's
 collector at about VDD), and the condition where it is least.
 """

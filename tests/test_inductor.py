@@ -40,7 +40,7 @@ def test_r_and_q_against_hand_values():
 
 def test_q_follows_temperature_as_the_skin_and_dc_parts_do():
     # Skin-limited (no DC part): Q 16 at 27 C is 16 / sqrt(1 + 3.8e-3 x 98) = 13.66 at 125 C
-    # and 16 / sqrt(1 - 3.8e-3 x 67) = 18.53 at -40 C (architecture, section 3).
+    # and 16 / sqrt(1 - 3.8e-3 x 67) = 18.53 at -40 C (DR19).
     sp = Spiral(10, 2.5, 40, 1)
     l_ph = 16 * 0.5 / W24 * 1e12          # L for Q 16 with R 0.5 ohm
     skin = ind.Model(sp, l_ph, 0, 0, 0, 0.0, 0.5, 0, 0, 0, 0)

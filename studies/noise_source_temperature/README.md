@@ -40,6 +40,6 @@ figures 6.11 and 7.07 dB quoted earlier for DR12 and DR19 take F_sim - 1 as 2.98
 
 ## What follows for the front-end
 
-The noise bench of `frontend_diff` and DIBAS's NF prediction are not built yet (step 4).
+The noise bench of `frontend_diff` and DIBAS's NF prediction are not built yet.
 Both must print the figure referred to 290 K, not the simulated one, and the bench's check
 against this pad must run at 27 C (6.13 dB) and at 125 C (7.09 dB).
