@@ -1,4 +1,4 @@
-"""extract/path_resistance.py on small netlists in Magic's form, worked out by hand."""
+"""extract/path_resistance.py on small netlists in Magic's form, against series and parallel sums."""
 import importlib.util
 from pathlib import Path
 
