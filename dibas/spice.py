@@ -100,6 +100,12 @@ def write_deck(folder, name, body, kit=kitmod.KIT):
     return deck
 
 
+def error_lines(text):
+    """The lines of an ngspice log that report an error and are no known chatter, stripped."""
+    return [line.strip() for line in text.splitlines()
+            if ERROR.search(line) and not any(p.search(line) for p in CHATTER)]
+
+
 def parse_log(text, deck):
     """The `name = value` lines of an ngspice log, in order, as (name, float) pairs."""
     out = []
@@ -144,8 +150,7 @@ def run(deck):
     text = log.read_text(errors="replace") if log.is_file() else ""
     console = deck.with_suffix(".out").read_text(errors="replace")
     if code != 0:
-        said = [line.strip() for line in text.splitlines()
-                if ERROR.search(line) and not any(p.search(line) for p in CHATTER)]
+        said = error_lines(text)
         tail = said[:2] or (text + console).strip().splitlines()[-3:]
         raise SpiceError(f"{deck}: ngspice exited with {code}: {' | '.join(tail)}")
     if not text:

@@ -68,9 +68,7 @@ def _run(folder, body):
     done = subprocess.run([spice.ngspice(), "-b", "run.sp"], cwd=folder, capture_output=True,
                           text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
     output = done.stdout + done.stderr
-    errors = [line for line in output.splitlines()
-              if spice.ERROR.search(line) and not any(p.search(line) for p in spice.CHATTER)]
-    if done.returncode or errors:
+    if done.returncode or spice.error_lines(output):
         raise RunFailed(output)
 
     figures = {}
