@@ -5,10 +5,11 @@ PYTHON ?= .venv/bin/python
 override PDK := ihp-sg13g2
 export PDK
 
-# Cells drawn from sizing/CELL.toml and xschem/CELL.sch, with layout/CELL.py where the cell has
-# a layout. A second size builds elsewhere without touching the committed files, e.g.
-#   make netlists gds SIZING_input_stage=tests/cases/input_stage_wide.toml \
-#       SCH=build/wide/xschem CELLS=build/wide/cells GDS=build/wide/gds
+# Cells netlisted from sizing/CELL.toml and xschem/CELL.sch. Those with a layout are listed in
+# layout/Makefile's LAYOUT_CELLS (none now). A second size builds elsewhere without touching the
+# committed files, e.g.
+#   make netlists SIZING_input_stage=tests/cases/input_stage_wide.toml \
+#       SCH=build/wide/xschem CELLS=build/wide/cells
 CELL_NAMES = input_stage
 export CELL_NAMES
 
@@ -17,18 +18,27 @@ VENV := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/stamp)
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all inductors netlists gds extracted signoff test tables figures layout-figures \
-	coil-table coil-fit
-# DIBAS chooses the spirals first (their sizes feed the layout), then the flow signs off.
-all: inductors signoff
+.PHONY: all inductors sizes netlists gds extracted signoff test tables figures layout-figures \
+	coil-table coil-fit crossings
+# DIBAS chooses the spirals and sizes the input stage first (their sizes feed the schematic and
+# the layout), then the flow signs off.
+all: inductors sizes signoff
 
 # The front-end's spirals, the inductor2 subcircuit and the table in doc/inductors.md, rerun
 # when the coil code or the fit changes: it solves its finalists, about a minute.
 inductors: models/inductors.spice
 
 models/inductors.spice: $(wildcard dibas/coils/*.py) tables/coils/fit.csv tables/coils/fit_tapped.csv \
-		$(VENV)
+		tables/coils/fit_caps.csv $(VENV)
 	$(PYTHON) -m dibas inductors
+
+# The input stage's sizes from the device tables and the coil model (about two minutes), rerun
+# when the sizing code, the coil model or a table changes.
+sizes: sizing/input_stage.toml
+
+sizing/input_stage.toml: $(wildcard dibas/stage/*.py) models/inductors.spice \
+		$(wildcard tables/hbt/*.csv tables/nmos/*.csv tables/pmos/*.csv tables/passives/*.csv)
+	$(PYTHON) -m dibas size --stage input
 
 # The filament solves that the coil model is fitted to, and the fit: not part of `make`, like
 # `make tables`.
@@ -39,6 +49,7 @@ coil-table: $(VENV)
 coil-fit: $(VENV)
 	$(PYTHON) -m dibas coil-fit
 	$(PYTHON) -m dibas coil-fit --tapped
+	$(PYTHON) -m dibas coil-fit --caps
 
 # The venv takes klayout from the kit's Python ($PYTHON_EXE) through its system packages.
 # The stamp is a file of its own: touching .venv/bin/python would touch the link's target.
@@ -81,11 +92,15 @@ figures: $(VENV)
 
 # Pictures of the built layouts for doc/, since the GDS is not committed.
 layout-figures: gds
-	rm -f doc/figures/layout_input_stage.png doc/figures/layout_spiral_la.png \
-		doc/figures/layout_spiral_diff.png
-	$(PYTHON) layout/figures.py build/gds/input_stage.gds doc/figures/layout_input_stage.png \
-		build/gds/spiral_la.gds doc/figures/layout_spiral_la.png \
+	rm -f doc/figures/layout_spiral_la.png doc/figures/layout_spiral_diff.png
+	$(PYTHON) layout/figures.py build/gds/spiral_la.gds doc/figures/layout_spiral_la.png \
 		build/gds/spiral_diff.gds doc/figures/layout_spiral_diff.png
+
+# The input stage's shortest benches at the process, temperature and supply crossings that the
+# five corners do not hold, into doc/crossings.md: not part of `make` or CI.
+crossings: inductors netlists
+	rm -f doc/crossings.md
+	$(PYTHON) -m dibas crossings
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
 signoff: netlists gds extracted

@@ -1,8 +1,9 @@
 """The sizing file: the one place where a cell's sizes are written.
 
 A sizing file is TOML. Plain keys hold sizes (lengths in um under names ending in _um, counts
-as whole numbers), the optional table [bias] holds the benches' ideal bias values, and the
-table [instances] lists each sized instance of the cell's schematic as
+as whole numbers), the optional table [bias] holds the benches' ideal bias values, the optional
+table [load] their stand-in load (each value above 0), and the table [instances] lists each
+sized instance of the cell's schematic as
 INSTANCE = {device = "DEVICE", attribute = key, ...}. The device is the kit's symbol name,
 which `dibas apply` matches against the schematic, and its limits hold for every key that the
 instance takes, so every plain key must be taken by at least one instance.
@@ -16,6 +17,9 @@ import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
+
+from dibas.coils import tapped
 
 
 class SizingError(SystemExit):
@@ -30,18 +34,28 @@ class Limit:
     low_open: bool = False       # low itself is refused (rppd l > 0)
 
 
-# What the kit's devices (and their Magic or KLayout generators) can draw, per attribute.
-# sg13_lv_nmos also needs w / ng >= 0.15 um, checked per instance below.
+def _span(ranges):
+    return min(r[0] for r in ranges.values()), max(r[1] for r in ranges.values())
+
+
+# What the kit's devices (and their Magic or KLayout generators) can draw, per attribute, and
+# for inductor3 the range where our centre-tapped model is fitted.
+# sg13_lv_nmos also needs w / ng >= 0.15 um, and inductor3 the range of its own turn count,
+# both checked per instance below.
 DEVICES = {
     "npn13G2": {"Nx": Limit(False, 1, 10)},
     "cap_cmim": {"w": Limit(True, 1.0, 100.0), "l": Limit(True, 1.0, 100.0)},
     "rppd": {"w": Limit(True, 0.5), "l": Limit(True, 0.0, low_open=True)},
     "sg13_lv_nmos": {"w": Limit(True, 0.0, low_open=True), "l": Limit(True, 0.13),
                      "ng": Limit(False, 1)},
+    "inductor3": {"w": Limit(True, *_span(tapped.W_RANGE)),
+                  "s": Limit(True, *_span(tapped.S_RANGE)),
+                  "d": Limit(True, 0.0, max(tapped.D_MAX.values()), low_open=True),
+                  "nr_r": Limit(False, min(tapped.TURNS), max(tapped.TURNS))},
 }
 NMOS_FINGER_MIN_UM = 0.15
 
-TABLES = ("instances", "bias")
+TABLES = ("instances", "bias", "load")
 
 
 def _number(key, value):
@@ -64,13 +78,16 @@ def _check_limit(where, key, value, limit):
         raise SizingError(f"sizing: {where} takes {kind}: '{key}'")
     if not limit.length and value != int(value):
         raise SizingError(f"sizing: {where}: '{key}' = {value} must be a whole number")
+    if limit.low_open and value <= limit.low:
+        raise SizingError(f"sizing: {where}: '{key}' = {value:g}{unit} must be above "
+                          f"{limit.low:g}{unit}")
+    if limit.low_open and value > limit.high:
+        raise SizingError(f"sizing: {where}: '{key}' = {value:g}{unit} above "
+                          f"{limit.high:g}{unit}")
     if math.isfinite(limit.high):
         if not limit.low <= value <= limit.high:
             raise SizingError(f"sizing: {where}: '{key}' = {value:g}{unit} outside "
                               f"{limit.low:g}..{limit.high:g}{unit}")
-    elif limit.low_open and value <= limit.low:
-        raise SizingError(f"sizing: {where}: '{key}' = {value:g}{unit} must be above "
-                          f"{limit.low:g}{unit}")
     elif value < limit.low:
         raise SizingError(f"sizing: {where}: '{key}' = {value:g}{unit} below {limit.low:g}{unit}")
 
@@ -107,6 +124,17 @@ def _check_instance(s, name, row):
         if finger < NMOS_FINGER_MIN_UM:
             raise SizingError(f"sizing: sg13_lv_nmos {name}: w per finger = {finger:.4g} um "
                               f"below {NMOS_FINGER_MIN_UM} um")
+    if device == "inductor3":
+        # The kit symbol's own defaults (d 222 um) lie outside the model, so none may stay.
+        missing = [a for a in DEVICES["inductor3"] if a not in attrs]
+        if missing:
+            raise SizingError(f"sizing: instances.{name} must size w, s, d and nr_r "
+                              f"(missing {', '.join(missing)})")
+        coil = SimpleNamespace(**{a: s[k] for a, k in attrs.items()})
+        why = tapped.in_range(coil)
+        if why:
+            raise SizingError(f"sizing: inductor3 {name}: {why} (the centre-tapped model's "
+                              "fitted range)")
 
 
 def check_instances(s):
@@ -126,22 +154,28 @@ def check_instances(s):
             raise SizingError(f"sizing: stray key '{key}': no instance takes it")
 
 
-def check_bias(s):
-    """The optional table [bias]: the benches' ideal bias values, each a number."""
-    bias = s.get("bias", {})
-    if not isinstance(bias, dict):
-        raise SizingError("sizing: [bias] must be a table of numbers")
-    for key, value in bias.items():
-        _number(f"bias.{key}", value)
-        # Both land in one .param namespace (params_text).
-        if key in size_keys(s):
-            raise SizingError(f"sizing: bias.{key} has the name of a size key")
+def check_values(s):
+    """The optional tables [bias] (the benches' ideal bias) and [load] (their stand-in load):
+    numbers, each of a load above 0, and no name twice across sizes, bias and load."""
+    # All of them land in one .param namespace (params_text).
+    seen = {key: "a size key" for key in size_keys(s)}
+    for table in ("bias", "load"):
+        values = s.get(table, {})
+        if not isinstance(values, dict):
+            raise SizingError(f"sizing: [{table}] must be a table of numbers")
+        for key, value in values.items():
+            _number(f"{table}.{key}", value)
+            if table == "load" and value <= 0:
+                raise SizingError(f"sizing: load.{key} = {value:g} must be above 0")
+            if key in seen:
+                raise SizingError(f"sizing: {table}.{key} has the name of {seen[key]}")
+            seen[key] = f"{table}.{key}"
 
 
 def check_sizes(s):
     """Refuse stray or missing keys, non-numbers and sizes that the kit's devices cannot take."""
     check_instances(s)
-    check_bias(s)
+    check_values(s)
     return s
 
 
@@ -169,12 +203,13 @@ def tcl_dict(s):
 
 
 def params_text(s, cell, command):
-    """The sizes and the [bias] values as ngspice .param lines, each name prefixed with the
-    cell, so that the benches of several cells can include them together."""
-    lines = [f"* {cell}: sizes and bench bias as parameters for the benches.",
+    """The sizes and the [bias] and [load] values as ngspice .param lines, each name prefixed
+    with the cell, so that the benches of several cells can include them together."""
+    lines = [f"* {cell}: sizes, bench bias and stand-in load as parameters for the benches.",
              f"* Generated by `{command}` (dibas/sizing.py); do not edit."]
     values = {k: s[k] for k in size_keys(s)}
     values.update(s.get("bias", {}))
+    values.update(s.get("load", {}))
     lines += [f".param {cell}_{k} = {v:g}" for k, v in values.items()]
     return "\n".join(lines) + "\n"
 

@@ -9,7 +9,7 @@ import io
 import math
 from pathlib import Path
 
-DEVICES = ("hbt", "nmos", "nmos_switch", "passives")
+DEVICES = ("hbt", "nmos", "nmos_switch", "pmos", "passives")
 PEAK = "hbt_ft_peak.csv"
 PEAK_COLUMNS = ["condition", "process", "temp_c", "vdd_v", "nx", "vce_v", "jc_peak_ma_um2",
                 "ft_peak_ghz"]
@@ -42,9 +42,10 @@ def write(path, columns, rows, what, generator, command):
     path.write_text(out.getvalue())
 
 
-def read(path):
+def read(path, numbers=()):
     """The rows of a table as dicts; numbers as float, the rest as text. A missing file, a
-    file without rows or a row of the wrong length fails."""
+    file without rows or a row of the wrong length fails, and so does a column of `numbers`
+    that is missing or holds a value that is not a finite number."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"dibas: no table {path}; `make tables` writes the tables")
@@ -53,6 +54,10 @@ def read(path):
     if len(rows) < 2:
         raise TableError(f"dibas: {path} holds no rows")
     head, body = rows[0], rows[1:]
+    missing = [c for c in numbers if c not in head]
+    if missing:
+        raise TableError(f"dibas: {path} lacks {', '.join(missing)}; `make tables` writes the "
+                         "current columns")
     out = []
     for n, r in enumerate(body, 2):
         if len(r) != len(head):
@@ -63,15 +68,18 @@ def read(path):
                 row[k] = float(v)
             except ValueError:
                 row[k] = v
+        bad = [c for c in numbers if not isinstance(row[c], float) or not math.isfinite(row[c])]
+        if bad:
+            raise TableError(f"dibas: {path}: row {n}: {', '.join(bad)} is not a number")
         out.append(row)
     return out
 
 
-def load(folder, device, conditions):
+def load(folder, device, conditions, numbers=()):
     """All rows of `device` at the named conditions, in that order."""
     rows = []
     for c in conditions:
-        rows += read(Path(folder) / device / f"{c}.csv")
+        rows += read(Path(folder) / device / f"{c}.csv", numbers)
     return rows
 
 

@@ -1,8 +1,8 @@
-Findings DR1 to DR22, DR24, DR26 and DR29 to DR31
-=================================================
+Findings DR1 to DR22, DR24 to DR26 and DR29 to DR32
+===================================================
 
-One row for each finding DR1 to DR22, DR24 (a row for each defect class), DR26 and DR29 to
-DR31 raised against the design of
+One row for each finding DR1 to DR22, DR24 (a row for each defect class), DR25, DR26 and
+DR29 to DR32 raised against the design of
 ``frontend_diff`` (the other findings of the later reviews get their rows with the parts that
 cover them): the
 case in which the design fails, its severity by what it would cost the specification (high:
@@ -76,8 +76,10 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        before the faults are built; a fault that is not caught stays a listed miss.
      - ``tests/test_sizing.py::test_size_past_limit_refused`` (one Nx per side, ``nx_p``
        and ``nx_n`` in ``sizing/input_stage.toml``); the layout draws the two sides at
-       different Nx (second-size run in ``doc/input_stage.md``). The faults themselves:
-       not built yet: step 5.
+       different Nx. ``dibas predict`` with Q1 at Nx 1 and with both at Nx 1 reads S11 -6.05 to
+       -6.52 dB and -2.66 to -2.95 dB at the five corners (``doc/input_stage.md``, Quarter-area
+       faults, 2026-12-23), so both would be caught. The faults themselves: not built yet:
+       step 5.
    * - DR5
      - In an idealised voltage-mode ring mixer driving high-impedance buffer gates, an
        open LOP drops the IF output only from 12.58 mV to 12.35 mV (0.16 dB), so the
@@ -158,8 +160,11 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        returns to VSS through a second coil, so the HBT keeps VCE near VDD.
      - Project rows ``input_vce`` (>= 0.25 V) and ``input_vbc`` (<= 0 V), bench
        ``input_op``, five corners in ``signoff run``. Both fail on the stacked cell and
-       stand in ``signoff/pending`` with their worst figures (``input_vce`` 0.112 V at
-       slow_hot, ``input_vbc`` +0.690 V at slow_cold) until the AC-coupled cascode is built: step 4.
+       held the stacked cell (``input_vce`` 0.112 V at slow_hot, ``input_vbc`` +0.690 V at
+       slow_cold). The AC-coupled cascode is built (``xschem/input_stage.sch``): on the
+       schematic ``input_vce`` reads at least 1.078 V and ``input_vbc`` at most -0.235 V
+       (``signoff run signoff/frontend_diff.toml --only spec``, 2026-12-23); both stay listed
+       only because the layout is not redrawn yet.
    * - DR12
      - ngspice holds the 50 ohm source at the circuit temperature (398 K at 125 C), so a
        printed NF of 5.4 dB (F - 1 = 2.47) is 6.4 dB referred to 290 K (F - 1 = 3.39): the
@@ -170,8 +175,11 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        circuit temperature in kelvin; the pad check runs at 27 C and at 125 C.
      - Study ``studies/noise_source_temperature/`` (``pad.sp``, ngspice 45, one thread):
        a matched 6.02 dB pad prints ``nf_sim_db`` 6.02 dB at 27 C and at 125 C, and
-       ``nf_290k_db`` 6.13 dB at 27 C and 7.09 dB at 125 C. Not built yet: step 4 (noise
-       bench and DIBAS refer F to 290 K; pad check at 27 and 125 C).
+       ``nf_290k_db`` 6.13 dB at 27 C and 7.09 dB at 125 C. ``benches/input_noise.sp`` and
+       ``dibas predict`` refer F to 290 K; ``tests/test_input_benches.py`` runs the pad (6.13
+       and 7.09 dB) and a bare source (0 dB) through the bench, and
+       ``tests/test_stage_input.py::test_pad_noise_referred_to_290k`` through DIBAS's solver.
+       The LNA's own noise bench: not built yet.
    * - DR13
      - The extracted netlist gives each spiral only the inductance of its turns: a 50 um
        long, 5 um wide, 3 um thick TopMetal2 lead adds 30.8 pH to a 150 pH single-ended
@@ -238,8 +246,10 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        self-resonance rule is 1.25 x 24 GHz, since its own capacitance is part of the tank.
      - The model holds both rules (``SRF_RATIO_TANK`` 1.25, ``SRF_RATIO`` 2.5) and
        ``dibas inductors`` states the largest L under each with its Q (580 and 933 pH for
-       one and two turns at 1.25 x, ``doc/inductors.md``). Not built yet: step 4 (the tank
-       coils sized for NF at slow_hot, AC-coupled input stage schematic and benches).
+       one and two turns at 1.25 x, ``doc/inductors.md``). ``dibas size --stage input`` sizes
+       the fold and load tanks for their Rp at slow_hot with the coils' own capacitance in,
+       within the 1.25 x rule (``doc/input_stage.md``, 2026-12-23); ``input_nf`` reads
+       6.73 dB at slow_hot and stands listed.
    * - DR18
      - A stacked NMOS-on-NMOS second stage at 2.5 mA (both devices 25 um, gate 1.05 V)
        leaves VDS1 at 0.230 V against VDSsat 0.325 V at slow_hot (0.193 V against 0.281 V
@@ -277,8 +287,10 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
      - Row ``input_vbc`` (max 0 V) on bench ``input_op`` at five corners;
        ``tests/test_input_op.py::test_bench_vbc_matches_lone_hbt`` and
        ``tests/test_input_op.py::test_bench_picks_worse_side`` (unequal sides, both
-       orders). The second-stage and
-       reference rows: not built yet: step 4.
+       orders); ``dibas size`` refuses an option past VBC 0 V or VDS - VDSsat 0.1 V at the slow
+       corners before ranking
+       (``tests/test_stage_input.py::test_headroom_just_past``); row ``input_vds_margin``
+       holds at 0.393 V or more. The second-stage and reference rows: not built yet: step 4.
    * - DR21
      - 200 transients at 30 s fill the 100 core-minutes before install, layout, DRC, LVS,
        extraction and fault rebuilds; the locked rows fix about 145 of those runs; and
@@ -390,6 +402,16 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        "shield not tied to a ptap".
      - ``tests/test_check_defects_shield.py::test_ptap_removed_fails``,
        ``::test_strap_cut_fails``, ``::test_missing_psd_layer_fails``
+   * - DR25
+     - Delta-VBE over rppd scales every mirrored current by R(tt, 27 C) / R(corner, T), 0.895
+       at slow_hot and 1.116 at fast_cold, so a split set on ideal PTAT bias moves NF at
+       slow_hot to 5.51 dB and ICP1dB at fast_cold to -25.09 dBm.
+     - high
+     - Every bench and DIBAS use the reference's law for mirrored currents.
+     - The input stage's three benches and ``dibas predict`` bias on VT ln 8 over the kit's
+       rppd (``doc/input_stage.md``, Bias); ``tests/test_input_op.py::test_currents_follow_the_law``
+       at tt, 125 C and slow_hot; ``input_bias_prediction`` holds within 2.3 % at the five
+       corners (2026-12-23). The reference cell: not built yet.
    * - DR26
      - The coils' sheet resistance sat at its 11 mohm/sq target at every corner: a coil set
        that passes NF at slow_hot with target metal (5.35 dB) fails it with the slow
@@ -445,6 +467,16 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        range, the plate-and-fringe limit of a wide strip, convergence within 1 %, symmetry
        and signs of the matrix, refusals); ``tests/test_inductor.py`` (the model's C from
        the solve's pieces, the self-resonance against the lumped formula).
+   * - DR32
+     - With drawable coils and the reference's law, the first-cut design reads NF 6.71 dB
+       (NMOS fold) and 6.32 dB (PMOS fold) at slow_hot.
+     - high
+     - DIBAS sizes the input stage for NF at slow_hot with drawable coils, ranks the PMOS
+       fold, and a row out of reach stands listed after three recorded attempts.
+     - ``dibas size --stage input`` (2026-12-23): the NMOS fold at 1.0 mA reads 6.73 dB in
+       ngspice (6.43 dB predicted) against the input stage's 5.0 dB share; the PMOS fold,
+       5.67 dB if built, is refused by the cascode's fT rule (``doc/input_stage.md``). First
+       of the three attempts; ``input_nf`` stands in ``signoff/pending``.
 
 Findings from the project's own runs
 ------------------------------------

@@ -26,6 +26,9 @@ added, because Magic's extraction of the core already holds it. C_winding, C_ox 
 come from dibas.coils.model.model() or dibas.coils.tapped.coil() and are placed at the pins
 (the leads' 20 um of series L and R sit between them and the marker's edge). XL1's branch is
 in models/inductors.spice (`dibas inductors`), which the configuration's [spice] include names.
+The subcircuit holds the same capacitors for schematic-level runs, so XL1 turns its own off
+(caps=0) and pex counts the plain ones here; a model whose subcircuit holds capacitors without
+that switch stops the script, as they would count twice.
 
 signoff's pex takes resistors (tc1 and tc2 too), capacitors and kit devices. It refuses an
 inductor element ("LLA is no kit device, resistor or capacitor"), the same inside a subcircuit
@@ -132,13 +135,14 @@ def core_elements(path, ports=INDUCTOR2.ports):
     return body
 
 
-def takes_leads(model_file, kind=INDUCTOR2):
-    """Whether the model's subcircuit of this kind declares the leads' parameters. A subcircuit
-    missing or with its pins in another order stops the script: XL1 follows the kit symbol's
-    order, and another order would swap the tap and the far end unseen (DR29)."""
+def _subckt(model_file, kind):
+    """(declared parameters, element lines) of the model's subcircuit of this kind. A
+    subcircuit missing or with its pins in another order stops the script: XL1 follows the kit
+    symbol's order, and another order would swap the tap and the far end unseen (DR29)."""
     if not os.path.isfile(model_file):
         raise ExtractError(f"extract: {model_file} not found (dibas inductors writes it)")
-    for ln in Path(model_file).read_text().splitlines():
+    lines = Path(model_file).read_text().splitlines()
+    for i, ln in enumerate(lines):
         words = ln.lower().split()
         if words[:2] == [".subckt", kind.name]:
             # pins end at the first parameter; a default such as rs_tm2={a > b ? ...} has spaces
@@ -148,8 +152,29 @@ def takes_leads(model_file, kind=INDUCTOR2):
                                    f"{' '.join(pins).upper()}, not "
                                    f"{' '.join(kind.model_pins).upper()} (the kit symbol's order)")
             declared = {w.split("=")[0] for w in words[2:] if "=" in w}
-            return all(p in declared for p in kind.lead_params)
+            body = list(itertools.takewhile(lambda x: not x.lower().startswith(".ends"),
+                                            lines[i + 1:]))
+            return declared, body
     raise ExtractError(f"extract: {model_file} defines no .subckt {kind.name}")
+
+
+def takes_leads(model_file, kind=INDUCTOR2):
+    """Whether the model's subcircuit of this kind declares the leads' parameters."""
+    declared, _ = _subckt(model_file, kind)
+    return all(p in declared for p in kind.lead_params)
+
+
+def switches_caps(model_file, kind=INDUCTOR2):
+    """Whether the model's subcircuit holds capacitors that XL1 must turn off (caps=0). One
+    that holds them without the switch stops the script."""
+    declared, body = _subckt(model_file, kind)
+    if not any(ln[:1] in "Cc" for ln in body):
+        return False
+    if "caps" not in declared:
+        raise ExtractError(f"extract: {model_file}'s {kind.name} holds capacitors and no caps "
+                           "parameter to turn them off; this netlist carries them as plain "
+                           "capacitors, so they would count twice (run dibas inductors)")
+    return True
 
 
 def _nodes(line):
@@ -196,11 +221,14 @@ def _spiral2(sp, gds, drawn, model_file):
                            "inductors")
     xl1 = (f"XL1 LA LB VSS inductor2 w={sp.w:g}u s={sp.s:g}u d={sp.d:g}u nr_r={sp.nr_r} "
            f"l_lead={ld['l_ph'] * 1e-12:.6g} r_lead={ld['r_ohm']:.6g}")
+    if switches_caps(model_file, INDUCTOR2):
+        xl1 += " caps=0"
     out = [f"* leads: {length:g} x {sp.w:g} um of TopMetal2 outside the marker each; "
            f"{ld['l_ph']:.3g} pH and {ld['r_ohm']:.3g} ohm together at 24 GHz (filament solve),",
            f"* in series inside XL1; each lead's {ld['c_ff']:.3g} fF to the substrate is in "
            "Magic's part",
-           "* the spiral: its branch in models/inductors.spice; its capacitances here (DR9)",
+           f"* the spiral: its branch in models/inductors.spice; its capacitances here (DR9)"
+           + (", so XL1's own are off (caps=0)" if "caps=0" in xl1 else ""),
            xl1,
            f"Cwinding LA LB {m.c_winding_ff * 1e-15:.6g}"]
     for port, node in (("LA", "sh_a"), ("LB", "sh_b")):
@@ -229,12 +257,15 @@ def _spiral3(sp, gds, drawn, model_file):
     xl1 = (f"XL1 LA LC LB VSS inductor3 w={sp.w:g}u s={sp.s:g}u d={sp.d:g}u nr_r={sp.nr_r} "
            f"l_lead={ld['l_lead']:.6g} r_lead={ld['r_lead']:.6g} "
            f"l_tap={ld['l_tap']:.6g} r_tap={ld['r_tap']:.6g}")
+    if switches_caps(model_file, INDUCTOR3):
+        xl1 += " caps=0"
     out = [f"* leads: LA and LB {length:g} x {sp.w:g} um of TopMetal1 outside the marker each, "
            f"{ld['l_lead'] * 1e12:.3g} pH and {ld['r_lead']:.3g} ohm together;",
            f"* LC {tap_length:g} x {sp.w:g} um of TopMetal2, {ld['l_tap'] * 1e12:.3g} pH and "
            f"{ld['r_tap']:.3g} ohm; at 24 GHz (filament solve), in series inside XL1;",
            "* their capacitance to the substrate is in Magic's part",
-           "* the coil: its branches in models/inductors.spice; its capacitances here (DR9)",
+           f"* the coil: its branches in models/inductors.spice; its capacitances here (DR9)"
+           + (", so XL1's own are off (caps=0)" if "caps=0" in xl1 else ""),
            xl1,
            f"Cwinding LA LB {coil.c_winding_ff * 1e-15:.6g}"]
     for port, node, share in (("LA", "sh_a", 0.25), ("LB", "sh_b", 0.25), ("LC", "sh_c", 0.5)):

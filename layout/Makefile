@@ -1,9 +1,12 @@
-# GDS of the cells in CELL_NAMES and of the spiral cells, run from the project root through
-# `make gds`. Each cell's devices (Magic's generators and the kit's npn13G2 PCell) are drawn
-# into GDS/CELL/devices/ from sizing/CELL.toml (or SIZING_CELL), and layout/CELL.py, where the
-# cell has one, assembles GDS/CELL.gds from them. Each spiral cell's GDS comes with its twin
+# GDS of the cells that have a layout and of the spiral cells, run from the project root
+# through `make gds`. A cell in LAYOUT_CELLS has its devices (Magic's generators and the kit's
+# npn13G2 PCell) drawn into GDS/CELL/devices/ from sizing/CELL.toml (or SIZING_CELL), and
+# layout/CELL.py assembles GDS/CELL.gds from them. Each spiral cell's GDS comes with its twin
 # without the spiral (CELL_core.gds) for Magic's LVS and the extraction in extract/.
+# input_stage has no layout now: its old one no longer matches the schematic, so it stays out
+# of LAYOUT_CELLS until it is redrawn.
 PY ?= .venv/bin/python
+LAYOUT_CELLS ?=
 SPIRALS ?= sizing/spiral_la.toml sizing/spiral_diff.toml
 GDS ?= build/gds
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -12,15 +15,11 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 override PDK := ihp-sg13g2
 export PDK
 
-ifndef CELL_NAMES
-$(error CELL_NAMES must list the cells; run `make gds` from the project root)
-endif
-
 sizing = $(or $(SIZING_$*),sizing/$*.toml)
 devices = $(GDS)/$*/devices
 
 .PHONY: gds spirals FORCE
-gds: $(CELL_NAMES:%=gds-%) spirals
+gds: $(LAYOUT_CELLS:%=gds-%) spirals
 
 # The cell's folder and GDS go first: a step that fails must leave nothing older behind.
 gds-%: FORCE

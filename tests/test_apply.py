@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from dibas.apply import apply_text
-from dibas.sizing import load_sizes
+from dibas.sizing import load_sizes, params_text, spice_value
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "sizing" / "input_stage.toml"
@@ -27,12 +27,16 @@ SCH = """v {xschem version=3.4.7 file_version=1.2}
 C {sg13g2_pr/npn13G2.sym} -200 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=M1 l=0.13u w="2u" ng=2 m=1 model=sg13_lv_nmos}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1" lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"}
+C {sg13g2_pr/inductor3.sym} 0 260 3 0 {name=L1 w=10e-6 s=10e-6 d=222e-6 nr_r=2 m=1 device=inductor3 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -30 0 0 {name=l1 sig_type=std_logic lab=CP}
 """
+RFMODE_FORMAT = ('format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1" '
+                 'lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"')
 
 
 def _only(instances):
-    s = _sizes(nx_p=8, nx_n=2, nmos_w_um=4.0)
+    s = _sizes(nx_p=8, nx_n=2, casc_w_um=4.0, ld_d_um=80.0)
     s["instances"] = {k: v for k, v in s["instances"].items() if k in instances}
     return s
 
@@ -44,6 +48,19 @@ def test_rewrites_only_named_attributes():
     assert "w=4u ng=2 m=1" in out and "l=0.13u" in out           # quoted value replaced
     assert out.splitlines()[0] == SCH.splitlines()[0]
     assert out.splitlines()[-1] == SCH.splitlines()[-1]
+
+
+def test_format_attribute_kept_whole():
+    # M2's formats hold w=@w and l=@l inside their quotes; only the instance's own w changes.
+    out = apply_text(SCH, _only({"M2"}))
+    line = next(l for l in out.splitlines() if "name=M2" in l)
+    assert line.endswith(f"w=4u ng=2 m=1 model=sg13_lv_nmos {RFMODE_FORMAT}}}")
+    assert line.count("w=4u") == 1
+
+
+def test_coil_sizes_written():
+    out = apply_text(SCH, _only({"L1"}))
+    assert "{name=L1 w=6u s=2.5u d=80u nr_r=2 m=1 device=inductor3 spiceprefix=X}" in out
 
 
 def test_unchanged_sizes_leave_text_alone():
@@ -66,7 +83,10 @@ def test_device_other_than_symbol_refused():
 
 
 def test_device_entry_not_written():
-    assert "device=" not in apply_text(SCH, _only({"Q1", "Q2", "M1"}))
+    # The one device= is L1's own attribute, which the kit's inductor3 format writes as the
+    # subcircuit's name.
+    out = apply_text(SCH, _only({"Q1", "Q2", "M1", "L1"}))
+    assert out.count("device=") == SCH.count("device=") == 1
 
 
 def test_unclosed_block_refused():
@@ -75,14 +95,15 @@ def test_unclosed_block_refused():
 
 
 def test_netlist_follows_a_changed_size(tmp_path):
-    # One size changed in a copy of the sizing file (the cascode width, and the RFN side's
-    # Nx): the make target writes them into a copy of the schematic and xschem's netlist
-    # carries them; the committed schematic and netlist stay as they are.
+    # Sizes changed in a copy of the sizing file (the cascode width, the EN side's Nx and the
+    # load coil's inner diameter): the make target writes them into a copy of the schematic
+    # and xschem's netlist carries them; the committed schematic and netlist stay as they are.
     assert shutil.which("xschem"), "xschem not found on PATH"
     text = SIZING.read_text()
-    text, n1 = re.subn(r"^nmos_w_um = .*$", "nmos_w_um = 4.0", text, flags=re.M)
-    text, n2 = re.subn(r"^nx_n = .*$", "nx_n = 1", text, flags=re.M)
-    assert n1 == n2 == 1
+    text, n1 = re.subn(r"^casc_w_um = \S+", "casc_w_um = 4.0", text, flags=re.M)
+    text, n2 = re.subn(r"^nx_n = \S+", "nx_n = 1", text, flags=re.M)
+    text, n3 = re.subn(r"^la_d_um = \S+", "la_d_um = 120.0", text, flags=re.M)
+    assert n1 == n2 == n3 == 1
     sizing = tmp_path / "input_stage.toml"
     sizing.write_text(text)
     tomllib.loads(text)
@@ -96,21 +117,31 @@ def test_netlist_follows_a_changed_size(tmp_path):
         cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
     assert res.returncode == 0, res.stdout + res.stderr
     net = (tmp_path / "cells" / "input_stage.spice").read_text()
-    assert re.search(r"^XM1 .*\bw=4u\b", net, re.M), net
-    assert re.search(r"^XM2 .*\bw=4u\b", net, re.M), net
+    assert re.search(r"^XM1 .*\bw=4u\b.*\brfmode=1$", net, re.M), net
+    assert re.search(r"^XM2 .*\bw=4u\b.*\brfmode=1$", net, re.M), net
     assert re.search(r"^XQ1 .*\bNx=4\b", net, re.M), net
     assert re.search(r"^XQ2 .*\bNx=1\b", net, re.M), net
+    assert re.search(r"^XL4 OP VDD ON VSS inductor3 w=6u s=2.5u d=120u nr_r=2$", net, re.M), net
     assert net.splitlines()[0] == f"** sch_path: {tmp_path / 'xschem' / 'input_stage.sch'}"
     params = (tmp_path / "cells" / "input_stage_params.spice").read_text()
-    assert ".param input_stage_nmos_w_um = 4\n" in params
+    assert ".param input_stage_casc_w_um = 4\n" in params
     assert ".param input_stage_nx_n = 1\n" in params
+    assert ".param input_stage_la_d_um = 120\n" in params
     assert (ROOT / "xschem" / "input_stage.sch").read_text() == before
 
 
 def test_committed_netlist_matches_sizing():
-    # The committed netlist was made from the committed sizing file (make netlists).
+    # The committed netlist and parameters were made from the committed sizing file (make
+    # netlists): every sized attribute of every instance, and every .param line.
     s = load_sizes(SIZING)
     net = (ROOT / "cells" / "input_stage.spice").read_text()
-    assert re.search(rf"^XQ1 .*\bNx={s['nx_p']}\b", net, re.M)
-    assert re.search(rf"^XQ2 .*\bNx={s['nx_n']}\b", net, re.M)
-    assert re.search(rf"^XM1 .*\bw={s['nmos_w_um']:g}u\b.*\bng={s['nmos_ng']}\b", net, re.M)
+    for name, row in s["instances"].items():
+        line = re.search(rf"^X{name} .*$", net, re.M)
+        assert line, f"X{name} not in cells/input_stage.spice"
+        words = line.group(0).split()
+        for attr, key in row.items():
+            if attr != "device":
+                assert f"{attr}={spice_value(key, s[key])}" in words, (name, attr, line.group(0))
+    params = (ROOT / "cells" / "input_stage_params.spice").read_text()
+    command = "dibas params sizing/input_stage.toml --cell input_stage"
+    assert params == params_text(s, "input_stage", command)

@@ -102,9 +102,9 @@ def test_rs_tm2_refuses_what_is_no_known_condition(cond):
 
 
 def test_la_at_slow_hot_reads_slow_metal_from_the_models_default(tmp_path):
-    """models/inductors.spice at slow_hot, no rs_tm2 from the bench: R at 24 GHz is the
-    model's at 125 C and 14.5 mohm/sq, well above its value with target metal; the crossing
-    (slow devices, res_bcs) reads the model's at 7.5 mohm/sq."""
+    """models/inductors.spice at slow_hot, no rs_tm2 from the bench: the port's R at 24 GHz is
+    the model's at 125 C and 14.5 mohm/sq, whose branch R is well above its value with target
+    metal; the crossing (slow devices, res_bcs) reads the model's at 7.5 mohm/sq."""
     from dibas.coils import model as ind
     from dibas.coils.spiral import Spiral
     m = ind.model(Spiral(20, 2, 63.81, 1))
@@ -116,5 +116,5 @@ def test_la_at_slow_hot_reads_slow_metal_from_the_models_default(tmp_path):
                  ".control", "set num_threads=1", "ac lin 1 24e9 24e9",
                  "let r = real(v(a))", "print r", "quit", ".endc", ".end"]
         out = dict(spice.run(spice.write_deck(tmp_path / (res or "own"), "la", "\n".join(body))))
-        assert out["r"] == pytest.approx(m.r_ohm(125, rs), rel=1e-3)
+        assert out["r"] == pytest.approx(m.z_port(24e9, 125, rs).real, rel=1e-3)
     assert m.r_ohm(125, 0.0145) > 1.1 * m.r_ohm(125, 0.011)

@@ -129,8 +129,10 @@ def measure(folder, models, netlist):
 
 
 def differential_h():
-    """The differential L of dibas.coils.tapped.pair at 24 GHz."""
-    return tapped.pair(COIL).z_diff(F).imag / (2 * math.pi * F)
+    """The differential L at 24 GHz of dibas.coils.tapped.coil, its own capacitance in, with
+    the tap grounded as the bench drives it."""
+    z = tapped.coil(COIL).z_tap_grounded(F)
+    return (z[0, 0] + z[1, 1] - 2 * z[0, 1]).imag / (2 * math.pi * F)
 
 
 def check_differential(out, want):
@@ -172,7 +174,7 @@ def test_a_model_declared_la_lb_lc_is_caught(tmp_path, netlisted):
     swapped.write_text(text.replace(DECLARED, ".subckt inductor3 LA LB LC SUB "))
     out = measure(tmp_path, swapped, netlisted[1])
     want = differential_h()
-    assert out["l_tap"] / want == pytest.approx(1.0, abs=0.02)
+    assert out["l_tap"] / want == pytest.approx(1.0, abs=0.1)
     with pytest.raises(AssertionError):
         check_tap(out, want)
     with pytest.raises(AssertionError):

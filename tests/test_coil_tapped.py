@@ -70,17 +70,18 @@ def test_the_differential_l_is_twice_a_half_and_the_halves_coupling():
 
 
 def test_the_subcircuit_meets_the_pair_in_ngspice_and_its_pins_are_la_lc_lb(tmp_path):
-    """inductor3 in ngspice against the Python pair at 22 to 26 GHz and -40 and 125 C, within
-    0.1 %: LA against LB with the tap open reads Z_diff; LA and LB together against LC reads
-    Z_cm; LA against the tap with LB open reads Z11, about a third of Z_diff, which a subcircuit
-    declared LA LB LC would read as the whole coil."""
+    """inductor3's branches (its capacitors off, caps=0) in ngspice against the Python pair at
+    22 to 26 GHz and -40 and 125 C, within 0.1 %: LA against LB with the tap open reads Z_diff;
+    LA and LB together against LC reads Z_cm; LA against the tap with LB open reads Z11, about
+    a third of Z_diff, which a subcircuit declared LA LB LC would read as the whole coil. The
+    ports with the capacitors are held to the model in tests/test_coil_caps.py."""
     models = tmp_path / "inductors.spice"
     subckt.write(models)
     coils = [TappedSpiral(6, 2.5, 40, 2), TappedSpiral(10, 3, 80, 2)]
     for temp in (-40, 125):
         body = [f"inductor3 at {temp} C", f".include {models}", f".temp {temp}"]
         for i, t in enumerate(coils):
-            size = f"w={t.w}u s={t.s}u d={t.d}u nr_r={t.nr_r} rs_tm2=0.011"
+            size = f"w={t.w}u s={t.s}u d={t.d}u nr_r={t.nr_r} rs_tm2=0.011 caps=0"
             body += [f"Id{i} 0 d{i} dc 0 ac 1", f"Xd{i} d{i} open_d{i} 0 0 inductor3 {size}",
                      f"Rd{i} open_d{i} 0 1e12",
                      f"Ic{i} 0 c{i} dc 0 ac 1", f"Xc{i} c{i} 0 c{i} 0 inductor3 {size}",

@@ -166,10 +166,11 @@ def test_spirals_that_cannot_be_drawn_are_refused(args, message):
 GEOMETRIES = [(20, 2, 63.81, 1, 0.011), (8, 2, 40, 2, 0.011), (4, 7.5, 32.6, 2, 0.0145)]
 
 
-def test_the_subcircuit_matches_the_model_in_ngspice(tmp_path):
-    """models/inductors.spice's L and R at 22, 24 and 26 GHz within 0.1 % of the Python model,
-    for three geometries (one and two turns, one at the highest sheet resistance), at -40 and
-    125 C."""
+def test_the_subcircuits_branch_matches_the_model_in_ngspice(tmp_path):
+    """models/inductors.spice's series branch (its capacitors off, caps=0): L and R at 22, 24
+    and 26 GHz within 0.1 % of the Python model's branch, for three geometries (one and two
+    turns, one at the highest sheet resistance), at -40 and 125 C. The port with the
+    capacitors is held to the model in tests/test_coil_caps.py."""
     models = tmp_path / "inductors.spice"
     inductor_spice.write(models)
     for temp in (-40, 125):
@@ -177,7 +178,8 @@ def test_the_subcircuit_matches_the_model_in_ngspice(tmp_path):
                 f".temp {temp}"]
         for i, (w, s, d, n, rs) in enumerate(GEOMETRIES):
             body += [f"I{i} 0 n{i} dc 0 ac 1",
-                     f"X{i} n{i} 0 0 inductor2 w={w}u s={s}u d={d}u nr_r={n} rs_tm2={rs}"]
+                     f"X{i} n{i} 0 0 inductor2 w={w}u s={s}u d={d}u nr_r={n} rs_tm2={rs} "
+                     "caps=0"]
         body += [".control", "set num_threads=1", "ac lin 3 22e9 26e9"]
         for i in range(len(GEOMETRIES)):
             for j, f in enumerate((22e9, 24e9, 26e9)):
@@ -225,15 +227,15 @@ def test_a_leads_l_against_the_greenhouse_sum():
 
 
 def test_the_leads_l_and_r_add_in_the_subcircuit(tmp_path):
-    """l_lead adds to L; r_lead adds to R with the metal's factor (slow_hot's res section and
-    125 C: 1.809)."""
+    """l_lead adds to the branch's L; r_lead adds to its R with the metal's factor (slow_hot's
+    res section and 125 C: 1.809). The capacitors are off, so the branch is read alone."""
     models = tmp_path / "inductors.spice"
     inductor_spice.write(models)
     body = ["leads add to the subcircuit", *kit.lib_lines(kit.CORNERS["slow_hot"]),
             f".include {models}",
-            "I0 0 a dc 0 ac 1", "X0 a 0 0 inductor2 w=20u s=2u d=63.81u nr_r=1",
+            "I0 0 a dc 0 ac 1", "X0 a 0 0 inductor2 w=20u s=2u d=63.81u nr_r=1 caps=0",
             "I1 0 b dc 0 ac 1",
-            "X1 b 0 0 inductor2 w=20u s=2u d=63.81u nr_r=1 l_lead=11.5p r_lead=0.05",
+            "X1 b 0 0 inductor2 w=20u s=2u d=63.81u nr_r=1 l_lead=11.5p r_lead=0.05 caps=0",
             ".control", "set num_threads=1", "ac lin 1 24e9 24e9",
             "let dl = (imag(v(b)) - imag(v(a))) / (2 * pi * 24e9) * 1e12",
             "let dr = real(v(b)) - real(v(a))", "print dl dr",

@@ -11,6 +11,9 @@ import subprocess
 import sys
 import tempfile
 
+TEXT = re.compile(r"^T \{((?:[^}\\]|\\.)*)\} (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)", re.M)
+CHAR_WIDTH, LINE_HEIGHT = 30.0, 50.0    # xschem units at text scale 1, a little over its font
+PIXELS_PER_UNIT = 0.7
 ARC = re.compile(r'<path class="(\w+)" style="fill:none;" d="M([-\d.e]+) ([-\d.e]+) '
                  r'A([-\d.e]+) [-\d.e]+ [-\d.e]+ ([01]) ([01]) ([-\d.e]+) ([-\d.e]+)"/>')
 
@@ -72,6 +75,25 @@ def inline_styles(text):
     return re.sub(r'class="(l\d+)"', fill, text)
 
 
+def text_box(schematic_text):
+    """A box around the schematic's own texts (title, notes), which xschem's bounding box of the
+    instances and wires leaves out; None when there are none."""
+    corners = []
+    for body, x, y, rot, flip, xscale, yscale in TEXT.findall(schematic_text):
+        lines = body.split("\n")
+        width = max(map(len, lines)) * CHAR_WIDTH * float(xscale)
+        height = len(lines) * LINE_HEIGHT * float(yscale)
+        for cx, cy in ((0, 0), (width, 0), (0, height), (width, height)):
+            cx = -cx if int(flip) else cx
+            for _ in range(int(rot) % 4):
+                cx, cy = -cy, cx
+            corners.append((float(x) + cx, float(y) + cy))
+    if not corners:
+        return None
+    xs, ys = zip(*corners)
+    return min(xs), min(ys), max(xs), max(ys)
+
+
 def main(schematic, png, hidden_layers=(13,)):
     if not os.path.isfile(schematic):
         sys.exit(f"schematic {schematic} not found")
@@ -80,7 +102,23 @@ def main(schematic, png, hidden_layers=(13,)):
     env = dict(os.environ, PDK="ihp-sg13g2")
     with tempfile.TemporaryDirectory() as work:
         svg = os.path.join(work, "schematic.svg")
-        subprocess.run(["xschem", "--rcfile", rcfile, "--tcl", tcl, "-x", "-q", "--svg", "--plotfile", svg,
+
+        # The plot area is the instances' and wires' box joined with the free texts' box, because
+        # xschem's own full view leaves the texts out and would cut a title off.
+        texts = text_box(open(schematic).read())
+        join = "" if texts is None else (
+            f"lassign {{{' '.join(f'{v:.1f}' for v in texts)}}} t1 t2 t3 t4; "
+            "set x1 [expr {min($x1, $t1)}]; set y1 [expr {min($y1, $t2)}]; "
+            "set x2 [expr {max($x2, $t3)}]; set y2 [expr {max($y2, $t4)}]; ")
+        command = (
+            "xschem select_all; lassign [xschem get bbox_selected] x1 y1 x2 y2; xschem unselect_all; "
+            + join +
+            "set x1 [expr {$x1 - 20}]; set y1 [expr {$y1 - 20}]; "
+            "set x2 [expr {$x2 + 20}]; set y2 [expr {$y2 + 20}]; "
+            f"set w [expr {{int(($x2 - $x1) * {PIXELS_PER_UNIT})}}]; "
+            f"set h [expr {{int(($y2 - $y1) * {PIXELS_PER_UNIT})}}]; "
+            f"xschem print svg {{{svg}}} $w $h $x1 $y1 $x2 $y2; exit")
+        subprocess.run(["xschem", "--rcfile", rcfile, "--tcl", tcl, "-x", "-q", "--command", command,
                         os.path.abspath(schematic)], check=True, env=env, cwd=work,
                        stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, timeout=120)
         text = open(svg).read() if os.path.isfile(svg) else ""

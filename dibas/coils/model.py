@@ -5,8 +5,9 @@ series branch between the ports, the winding capacitance C_w across them, and C_
 with the shield's resistance R_sh from each port to the substrate.
 
     LA --[ series branch ]-- LB                  the inductor2 subcircuit, models/inductors.spice
-    LA --| C_w |-- LB                            plain capacitors and resistors
-    LA --| C_ox/2 |--[ R_sh ]-- SUB, same at LB  in the extracted netlist (DR9)
+    LA --| C_w |-- LB                            in the subcircuit too; the extracted
+    LA --| C_ox/2 |--[ R_sh ]-- SUB, same at LB  netlist turns them off there and carries
+                                                 them as plain elements (DR9)
 
 Series branch  L and R from the filament solve of the drawn path (dibas/coils/filament.py):
     a ladder fitted to the solves of tables/coils/solve.csv (dibas/coils/fit.py), whose
@@ -17,7 +18,8 @@ Series branch  L and R from the filament solve of the drawn path (dibas/coils/fi
 C   from the 2-D field solve of the drawn cross-sections (dibas/coils/field.py): each segment
     over the shield, alone or beside the next turn; the leads' facing sides, the side walls
     between turns weighted by the square of the turn-to-turn voltage, and the underpass's
-    crossing of the turn it passes under.
+    crossing of the turn it passes under. The model takes C_w and C_ox from a closed-form fit
+    to that solve (dibas/coils/caps.py), which the subcircuit evaluates too.
 
 The stack's figures are in dibas/coils/stack.py.
 """
@@ -25,7 +27,7 @@ The stack's figures are in dibas/coils/stack.py.
 import math
 from dataclasses import dataclass
 
-from dibas.coils import field, filament, fit, solves
+from dibas.coils import caps, field, filament, fit, solves
 from dibas.coils.stack import (EPS0, ER_OX, H_SHIELD, H_TM1_TM2, R_TV2, RS, RS_M1,  # noqa: F401
                                RS_TM2, RS_TM2_RANGE, T_METAL, TC1, Z_RANGE)
 from dibas.coils.spiral import SHIELD_FINGER, SHIELD_FRAME, SHIELD_SLOT, TM1, TM2, Spiral
@@ -127,14 +129,17 @@ def lead_pair_ph(length, spacing, width, thick=T_METAL[TM2]):
 
 def faced_sides(seg, segments, pitch):
     """How many of this turn segment's side walls face another segment of the same layer one
-    pitch away, overlapping it by more than a width, with the current in the same sense."""
+    pitch away, overlapping it by a width or more, with the current in the same sense. A
+    centre-tapped coil at its least d overlaps by exactly a width, so the bound is taken as
+    reached there (to 1 pm) to keep C continuous in d."""
     pa, a1, a2, sa = _span(seg)
     n = 0
     for other in segments:
         if other is seg or other.layer != seg.layer or other.horizontal != seg.horizontal:
             continue
         pb, b1, b2, sb = _span(other)
-        if abs(abs(pa - pb) - pitch) < 1e-6 and sa == sb and min(a2, b2) - max(a1, b1) > seg.width:
+        if (abs(abs(pa - pb) - pitch) < 1e-6 and sa == sb
+                and min(a2, b2) - max(a1, b1) > seg.width - 1e-6):
             n += 1
     return min(n, 2)
 
@@ -237,7 +242,7 @@ def model(sp):
     why = solves.in_range(sp)
     if why:
         raise InductorError(f"inductor: {describe(sp)}: {why}")
-    c_w, c_ox = capacitances_ff(sp)
+    c_w, c_ox = caps.capacitances(sp)
     x1, y1, x2, y2 = sp.marker
     return Model(sp, fit.branch(sp), current_sheet_ph(sp.nr_r, sp.d, sp.outer),
                  wheeler_ph(sp.nr_r, sp.d, sp.outer), greenhouse_ph(sp.segments()), c_w, c_ox,

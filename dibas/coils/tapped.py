@@ -372,6 +372,10 @@ class Coil:
             return v[0] - v[1]
         return 1 / (y[0, 0] + y[0, 1] + y[1, 0] + y[1, 1])   # LC grounded
 
+    def z_tap_grounded(self, f, k=1.0):
+        """2 x 2 impedance matrix of LA and LB with the tap and the substrate grounded."""
+        return np.linalg.inv(self._y_nodes(f, k)[:2, :2])
+
     def l_ph(self, mode, f=24e9, k=1.0):
         z = self.pair.z_diff(f, k) if mode == "diff" else self.pair.z_cm(f, k)
         return z.imag / (2 * math.pi * f) * 1e12
@@ -399,10 +403,14 @@ class Coil:
 
 
 def coil(tsp):
+    """The model of a coil inside the fitted range, its C_w and C_ox from the fit to the field
+    solve (dibas/coils/caps.py), as the subcircuit has them."""
+    from dibas.coils import caps
     from dibas.coils.model import shield_ohm
-    c_w, c_ox = capacitances_ff(tsp)
+    tee = pair(tsp)
+    c_w, c_ox = caps.capacitances(tsp)
     x1, _, x2, _ = tsp.marker
-    return Coil(tsp, pair(tsp), c_w, c_ox, shield_ohm(x2 - x1))
+    return Coil(tsp, tee, c_w, c_ox, shield_ohm(x2 - x1))
 
 
 def leads(tsp, length_um, tap_length_um):

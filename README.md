@@ -13,13 +13,17 @@ sg13_lv_nmos mixer and open-drain IF buffers. The specification is the locked
 
 Built so far:
 
-- The input stage (`input_stage`): xschem schematic, layout from Magic's generators and the
-  kit's npn13G2 PCell placed with klayout.db from the devices' boxes and pins, and its
-  operating-point bench. Its sizes are written once, in `sizing/input_stage.toml`; `dibas
-  apply` writes them into the schematic and the layout scripts read the same file. See
-  `doc/input_stage.md`.
+- The input stage (`input_stage`): common-base npn13G2 pair with capacitive cross-coupling,
+  folded into sg13_lv_nmos common-gate cascodes through centre-tapped coils. `dibas size
+  --stage input` sizes it from the device tables and the coil model and writes
+  `sizing/input_stage.toml`; `dibas apply` writes that into the xschem schematic. `dibas
+  predict --stage input --corner NAME` gives its gain, NF, S11 and bias at any of the 27
+  conditions from the tables alone, and the `input_prove` bench holds the prediction against
+  ngspice. Its benches (operating point, S11 and gain, noise) run at the five corners; its
+  layout is not drawn yet. See `doc/input_stage.md`.
 - Device tables of npn13G2 (by collector current density, Nx 1 and 4: fT, the capacitances,
-  rb and the 24 GHz noise parameters), sg13_lv_nmos (by VGS: gm/ID, fT, Cgg; and as a switch),
+  rb and the 24 GHz noise parameters), sg13_lv_nmos and sg13_lv_pmos (by VGS and VDS: gm/ID,
+  fT, gmb, the node capacitances, gate resistance and drain noise; the nmos also as a switch),
   rppd, rsil and cap_cmim at all 27 conditions (three processes, -40/27/125 C,
   1.08/1.2/1.32 V), committed under `tables/` with their generator. See
   `doc/characterisation.md`.
@@ -58,10 +62,10 @@ tool yourself.
 It takes about half a minute on an idle machine, the first run's `.venv` included, and about
 a minute more when `dibas inductors` (the spirals and their model) reruns, which it does when
 the coil code or a fit is newer than `models/inductors.spice` (a fresh clone may be). It writes
-the netlists, draws the GDS, extracts the cells with spirals and runs `signoff run
+the netlists, draws the spiral cells' GDS, extracts them and runs `signoff run
 signoff/frontend_diff.toml`. The tools' own output goes to log files
-(`build/log/CELL.xschem.log`, `build/gds/CELL/magic.log`, `build/log/CELL_core.extract.log`
-for the spiral cells), and a step that fails prints the end of its log. signoff prints a line for each check and ends with the
+(`build/log/CELL.xschem.log`, and `build/log/CELL_core.extract.log` for the spiral cells), and
+a step that fails prints the end of its log. signoff prints a line for each check and ends with the
 verdict. Today the verdict is
 
     SIGNOFF OPEN frontend_diff (not signed off): 4 passed; open: lvs, spec; not applicable: lef, rebuilt, goals
@@ -81,7 +85,24 @@ The results are under `build/signoff/frontend_diff/`, which every `signoff run` 
 | the other folders (`cells/`, `drc/`, `spec/input_op/`, `faults/`, ...) | each tool's script, command line and log |
 
 The layouts are in `build/gds/` and the extracted netlists of the cells with spirals in
-`build/extracted/`.
+`build/extracted/`. `input_stage` has no layout now (its old one no longer matches the
+schematic), so its rows are measured on the schematic netlist and stand open until it is
+redrawn.
+
+The input stage's benches are plain ngspice decks that signoff runs at the five corners:
+
+| bench | prints |
+|---|---|
+| `benches/input_op.sp` | `vce_min_v`, `vbc_max_v`, `vgs_min_v`, `vds_margin_min_v` (each the worse side's), `ic_p_ma`, `ic_n_ma`, `id_casc_ma` |
+| `benches/input_sp.sp` | `s11_max_db` (differential-mode, the largest from 22 to 26 GHz), `s11_24_db`, `gain_db` (at 24 GHz, OP - ON over the source EMF) |
+| `benches/input_noise.sp` | `nf_db` (24 GHz) and `nf_max_db` (22 to 26 GHz), referred to a 290 K source |
+
+All three bias the stage alike and ideally until the reference cell exists: the reference's
+current (VT ln 8 over the kit's rppd) is copied into a diode npn13G2 for VB and a
+diode-connected sg13_lv_nmos for VG. Each output drives the same noiseless stand-in for the
+second stage's input (`[load]` in the sizing file). `tests/test_input_op.py` and
+`tests/test_input_benches.py` hold the figures against lone devices, hand values and stand-in
+cells in `tests/cases/`.
 
 `make` rewrites these committed files from their sources:
 
@@ -90,7 +111,8 @@ The layouts are in `build/gds/` and the extracted netlists of the cells with spi
 | `xschem/input_stage.sch` | `dibas apply` | `sizing/input_stage.toml` |
 | `cells/input_stage.spice` | xschem | the schematic |
 | `cells/input_stage_params.spice` | `dibas params` | `sizing/input_stage.toml` |
-| `models/inductors.spice`, `sizing/inductors.toml`, the coil table in `doc/inductors.md` | `dibas inductors` | `dibas/coils/` and `tables/coils/fit.csv` (it reruns only when one of them changes; it solves its finalists, about a minute) |
+| `models/inductors.spice`, `sizing/inductors.toml`, the coil table in `doc/inductors.md` | `dibas inductors` | `dibas/coils/` and `tables/coils/fit*.csv` (it reruns only when one of them changes; it solves its finalists, about a minute) |
+| `sizing/input_stage.toml` | `dibas size --stage input` (`make sizes`; about four minutes on one core) | `dibas/stage/`, the device tables and the coil model (it reruns only when one of them changes) |
 
 A clean `git status` after `make` means that they all still match their sources. If one of
 them shows as changed, a source changed, and the rewritten file belongs in the same commit.
@@ -101,7 +123,7 @@ its own target:
 | file | written by | from |
 |---|---|---|
 | `tables/coils/solve.csv`, `tables/coils/solve_tapped.csv` | `make coil-table` (`dibas coil-table [--tapped]`; 19 and 29 min on 6 to 7 cores) | the filament solve of 260 drawn spirals and 186 centre-tapped coils (`dibas/coils/solves.py`, `dibas/coils/tapped.py`, `dibas/coils/filament.py`) |
-| `tables/coils/fit.csv`, `tables/coils/fit_tapped.csv` | `make coil-fit` (`dibas coil-fit [--tapped]`; seconds) | the coil models fitted to the solve tables (`dibas/coils/fit.py`, `dibas/coils/tapped.py`) |
+| `tables/coils/fit.csv`, `tables/coils/fit_tapped.csv`, `tables/coils/fit_caps.csv` | `make coil-fit` (`dibas coil-fit [--tapped\|--caps]`; seconds) | the coil models fitted to the solve tables and the coils' capacitances fitted to the field solve (`dibas/coils/fit.py`, `dibas/coils/tapped.py`, `dibas/coils/caps.py`) |
 
 ## Tests
 
@@ -124,14 +146,13 @@ models. Change a size in `sizing/input_stage.toml`, never in the schematic, beca
 apply` overwrites the devices' attributes on the next `make`. A netlist written from
 xschem's menu goes to `simulations/`; `make netlists` writes `cells/`.
 
-The layout opens in KLayout with the SG13G2 technology, so its layers show by the kit's names
+A layout opens in KLayout with the SG13G2 technology, so its layers show by the kit's names
 and colours (after `make`, which writes the GDS):
 
-    klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt build/gds/input_stage.gds
+    klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt build/gds/spiral_la.gds
 
 The GDS is not committed, but a picture of each built layout is
-(`doc/figures/layout_input_stage.png`, `doc/figures/layout_spiral_la.png`,
-`doc/figures/layout_spiral_diff.png`), drawn by
+(`doc/figures/layout_spiral_la.png`, `doc/figures/layout_spiral_diff.png`), drawn by
 `layout/figures.py` in the kit's layer colours with
 
     make layout-figures
@@ -144,13 +165,14 @@ needs Debian's imagemagick).
 
 A cell is `sizing/CELL.toml` (its sizes, the `[instances]` that take them with each one's kit
 device, and the benches' ideal bias in `[bias]`), `xschem/CELL.sch`, and `layout/CELL.py` where
-it has a layout. Add its name to `CELL_NAMES` in the Makefile: `make netlists gds` then builds
-it beside the others, its devices in `build/gds/CELL/devices/`. A second size of a cell builds
-elsewhere without touching the committed files:
+it has a layout. Add its name to `CELL_NAMES` in the Makefile: `make netlists` then netlists it
+beside the others. A cell with a layout goes in layout/Makefile's `LAYOUT_CELLS` too, and `make
+gds` draws its devices into `build/gds/CELL/devices/` and assembles them. A second size of a
+cell builds elsewhere without touching the committed files:
 
-    make netlists gds SIZING_input_stage=tests/cases/input_stage_wide.toml \
-        SCH=build/wide/xschem CELLS=build/wide/cells GDS=build/wide/gds
-    signoff run signoff/frontend_diff.toml -D cells=build/wide/cells -D gds=build/wide/gds --only drc,lvs
+    make netlists SIZING_input_stage=tests/cases/input_copy_seed.toml \
+        SCH=build/wide/xschem CELLS=build/wide/cells
+    signoff run signoff/frontend_diff.toml -D cells=build/wide/cells --only spec
 
 A coil in a schematic takes the kit's `inductor2` or `inductor3` symbol; the netlist step
 strips the `m=1` that the symbols' format writes (our own subcircuits take no m=) and stops on
@@ -166,6 +188,12 @@ figures, and the design review's questions answered from them:
     make tables
     make figures
     .venv/bin/dibas findings
+
+The input stage's shortest benches at the crossings that the five corners do not hold (slow
+and cold at both supplies, fast and hot at 1.08 V, passives against transistors), into
+`doc/crossings.md`:
+
+    make crossings
 
 `.ci/run` is what CI runs: `make test`, then the netlists, GDS and extracted netlists,
 `signoff run signoff/frontend_diff.toml` and `signoff/pending`. It passes on SIGNOFF PASS or
@@ -183,7 +211,7 @@ OPEN and fails otherwise.
 | `models/` | the `inductor2` subcircuit, written by `dibas inductors` |
 | `benches/` | ngspice decks that signoff runs at every corner |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `dibas/` | the Python package (`dibas apply`, `dibas params`, `dibas tcl`, `dibas characterise`, `dibas findings`, `dibas figures`, `dibas inductors`, `dibas check-spirals`) |
+| `dibas/` | the Python package (`dibas size`, `dibas predict`, `dibas apply`, `dibas params`, `dibas tcl`, `dibas characterise`, `dibas findings`, `dibas figures`, `dibas inductors`, `dibas check-spirals`, `dibas crossings`) |
 | `tables/` | device tables at the 27 conditions, written by `dibas characterise` (`make tables`) |
 | `doc/` | design notes, their figures and the review table `doc/design_review.rst` |
 | `studies/` | short simulations run once outside CI, each with its deck and result |

@@ -22,13 +22,13 @@ it read w, s, d and nr_r back exactly.
 
 One pi section per spiral:
 
-    LA --[ series branch ]-- LB              models/inductors.spice (subcircuit inductor2)
-    LA --| C_w |-- LB                        plain capacitors in the extracted netlist (DR9)
-    LA --| C_ox/2 |--[ R_sh ]-- SUB, same at LB
+    LA --[ series branch ]-- LB              models/inductors.spice (subcircuit inductor2),
+    LA --| C_w |-- LB                        the capacitors in it too; the extracted netlist
+    LA --| C_ox/2 |--[ R_sh ]-- SUB, same at LB  turns them off and carries them as plain ones (DR9)
 
 The series branch carries L and R from the project's own filament solve of the drawn path; the
-capacitances come from a 2-D field solve of the drawn cross-sections; R_sh is the shield's
-resistance to its tie.
+capacitances come from a 2-D field solve of the drawn cross-sections, through a closed-form fit
+that the Python model and the subcircuit share; R_sh is the shield's resistance to its tie.
 
 ### The filament solve
 
@@ -108,7 +108,8 @@ Checks (`tests/test_coil_fit.py`, `tests/test_inductor.py`, `tests/test_coil_cor
 the front-end's four coils against a fresh solve at all 27 of those points, and eight further
 one- and two-turn spirals across the range (w 2.5 to 18 um, none in the table) at the nine
 points of target metal, all within 3 %; a branch made 4 % high in L reads about +4 %; the
-subcircuit in ngspice against the Python model at 22 to 26 GHz, -40 and 125 C within 0.1 %; la
+subcircuit's branch (`caps=0`) in ngspice against the Python model's at 22 to 26 GHz, -40 and
+125 C within 0.1 %; la
 at 125 C against a solve with 1.3724 times the resistivity on its own grid within 3 %; an
 ngspice run at slow_hot with no `rs_tm2` from the bench reads the model's figure at 14.5
 mohm/sq, and the crossing with res_bcs the one at 7.5.
@@ -130,6 +131,27 @@ layered oxide (one permittivity), the shield's slots and the 3-D ends. R_sh is t
 resistance to its tie for a displacement current spread evenly over the marker (fingers
 1.0 um with 0.22 um slots, each fed along its length, and a 2 um frame fed along both halves of
 its perimeter), 2.31 ohm for la.
+
+The subcircuits carry these capacitances, so a schematic-level run tunes its coils as DIBAS
+does. ngspice cannot run the field solve, so ln C_w and ln C_ox of each kind of coil (one- and
+two-turn `inductor2`, two-turn `inductor3`) are fitted as polynomials of degree 5 in ln w,
+ln d_avg and, for two turns, ln s (`dibas/coils/caps.py`, `tables/coils/fit_caps.csv`, written
+by `dibas coil-fit --caps`). The fit takes the solve table's fit set and a log grid over the
+fitted range, about 550 coils a kind of two turns. The Python models take the same fit, and
+the field solve is the reference it is held to. On coils it never saw (the table's held-out set
+and a seeded draw, 175 to 180 a kind) the worst errors are 0.009 % for one turn, 0.028 % for
+two-turn spirals and 0.018 % for centre-tapped coils, all in C_w; the worst on the fitted coils
+is 0.080 % (C_w of (14, 8, 72, 2)). These figures are in the table's header (`dibas coil-fit
+--caps`, 2026-12-23), and an error above 0.1 % stops the command. The subcircuit computes the
+marker's side from w, s, d and nr_r as `dibas/coils/spiral.py` sizes it (the outer span and
+twice the margin) and takes R_sh from it. In ngspice the port impedance of la, ld and
+(3, 2, 120, 2), and of the centre-tapped (6, 2.5, 40, 2), (10, 3, 80, 2) and (12, 2, 140, 2)
+in both modes, meets the Python models' from 12.2 to 51.2 GHz within 1 % in magnitude and
+0.01 rad in phase, and their self-resonances (21.6 to 221 GHz) within 2 % (`pytest
+tests/test_coil_caps.py`, 2026-12-23). Both take the same fit, so they differ only by
+ngspice's arithmetic. The field solve counts a turn as faced by the next where the two overlap
+by a width or more. A centre-tapped coil at its least d overlaps by exactly a width, which
+counts, so C_w is continuous in d there (a strict bound would drop it by about a third).
 
 ## The chosen spirals
 
@@ -231,7 +253,7 @@ capacitance (a pair's Rp is twice one spiral's); (w, s, d) in um:
 | L a side pH | centre-tapped: best port Q (w, s, d) | its Rp ohm | best Rp ohm | single-ended pair: best port Q (w, s, d, turns) | its Rp ohm | best Rp ohm |
 |---|---|---|---|---|---|---|
 | self-resonance at 1.25 x 24 GHz or above | | | | | | |
-| 300 | 24.4 (14, 6, 74.29) | 3157 | 3198 | 20.3 (12.5, 2, 126.1, 1) | 2539 | 2649 |
+| 300 | 24.4 (14, 6, 74.29) | 3157 | 3198 | 20.3 (12.5, 2, 126.1, 1) | 2539 | 2650 |
 | 400 | 20.3 (10, 6, 96.19) | 3896 | 4321 | 17.5 (10, 3, 50.93, 2) | 3250 | 3349 |
 | 500 | 16.0 (8, 6, 114.53) | 4540 | 5015 | 14.8 (6, 3, 61.47, 2) | 3488 | 4200 |
 | 600 | 12.3 (6, 7, 130.3) | 4819 | 5304 | 12.3 (6, 3, 71.82, 2) | 4307 | 4783 |
@@ -308,14 +330,16 @@ and the geometry from `sizing/inductors.toml`) with its shield, its tie and TopM
   the project's netlist (`extracted`), which `make extracted` builds: `signoff extract` of the
   twin `spiral_la_core` (leads, shield and tie, no spiral), wrapped by `extract/spiral.py`
   with the `inductor2` instance, the winding capacitance and C_ox/2 at each pin in series
-  with the shield's resistance to VSS. signoff's pex refuses L elements, so the two 20 um
-  leads go into the instance as its parameters `l_lead` and `r_lead` (DR13): 7.49 pH and
+  with the shield's resistance to VSS. The subcircuit holds the same capacitors, so the
+  instance turns its own off (`caps=0`) to count them once, and the script stops on a model
+  whose subcircuit holds capacitors without that switch. signoff's pex refuses L elements, so
+  the two 20 um leads go into the instance as its parameters `l_lead` and `r_lead` (DR13): 7.49 pH and
   0.159 ohm at 24 GHz from the filament solve of the spiral with and without them (at DC they
   add 11.6 pH and 0.022 ohm; at 24 GHz the pair's opposite currents crowd to the facing
   edges). Inside the instance the leads' R follows the metal's corner and temperature with
   the branch. The netlist holds 77.24 fF of wiring capacitance and passes pex's test of at
   least half of Magic's figure for the cell with the spiral as a wire (`signoff run`,
-  2026-12-23). The capacitors sit at the pins rather than at the marker's edge, 20 um of lead
+  2026-12-23; the same figure with `caps=0` in `signoff run --only drc,lvs,pex`, 2026-12-23). The capacitors sit at the pins rather than at the marker's edge, 20 um of lead
   away.
 - spiral_la_core's own LVS item fails in signoff ("the schematic holds no device": the core of
   a lone spiral has only wires). `signoff/pending` lists it as a tool row; the match that

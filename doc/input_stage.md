@@ -1,262 +1,198 @@
-# input_stage: first-cut sizes
+# input_stage
 
-The common-base cascode input stage with capacitive cross-coupling of *Two 24 GHz Receiver
-Front-ends in 130-nm CMOS using SOP Technology*, Section II-A (Fig. 3a), ported to SG13G2.
+The common-base input stage with capacitive cross-coupling of *Two 24 GHz Receiver Front-ends
+in 130-nm CMOS using SOP Technology*, Section II-A (Fig. 3a), ported to SG13G2 with its cascode
+folded. A common-base npn13G2 pair takes RF into its emitters, each emitter returns to VSS
+through the centre-tapped coil Ld, and C1 crosses from each emitter to the opposite base, so
+the base swings against the emitter and the input conductance is about 2 gm a side. Each
+collector is fed from VDD through the centre-tapped Lfc, and Cc carries the signal current to
+the source of a common-gate sg13_lv_nmos (rfmode=1) that returns to VSS through Lfs. The
+cascodes' drains drive La to VDD. The HBT keeps VCE near VDD at every corner, which a cascode
+stacked on the collector could not (DR11).
+
 Schematic `xschem/input_stage.sch` (netlist `cells/input_stage.spice`), sizes
-`sizing/input_stage.toml`, layout `layout/input_stage.py`. Pins `EP EN OP ON VB VG VSS`.
+`sizing/input_stage.toml`, written by `dibas size --stage input`. The layout is not drawn yet.
 
 ![input_stage schematic](figures/input_stage_schematic.png)
 
-The schematic is drawn with the signal path as wires: each cascode above its HBT, the
-cross-coupling capacitors crossing the centre line, and R1 and R2 from the bases to the VB rail
 (picture drawn by `python xschem/figure.py xschem/input_stage.sch
-doc/figures/input_stage_schematic.png`, 2026-12-23).
+doc/figures/input_stage_schematic.png`, 2026-12-23)
 
-## Sizes and where they come from
-
-| device | size | reason |
-|---|---|---|
-| Q1, Q2 npn13G2 (common base) | Nx = 4 | DR10: Ic about 0.26 mA per side gives gm about 10 mS, the 2 gm = 1/50 ohm match with cross-coupling; Nx divisible by 4 for the quarter-area faults |
-| C1, C2 cap_cmim (emitter to opposite base) | 20 x 20 um | large against the HBT's input capacitance, so the base swings opposite to the emitter (about 0.6 pF at the kit's 1.5 fF/um^2; first cut, not yet simulated at 24 GHz) |
-| R1, R2 rppd (VB to each base) | w 0.5 um, l 10 um | 20 squares, several kohm, large against the 100 ohm order of the base's RF impedance so the bias does not load the base |
-| M1, M2 sg13_lv_nmos (common-gate cascode) | w 2 um, l 0.13 um, ng 2 | small width for a high current density (about 0.1 mA/um), which keeps the cascode's fT up (DR3) |
-
-## Operating point (bench `benches/input_op.sp`)
-
-The bench holds what the cell does not have yet: emitters to VSS and outputs to VDD through
-ideal 1 nH inductors, VB from a diode-connected npn13G2 fed by an ideal PTAT current that
-scales with T/300 K, and VG from an ideal source. They stand in for the emitter coils, the
-loads and the bias reference with its replicas, which are not built yet, and they stay in the
-bench, never in the cell. The diode is a kit device, not an ideal element.
-
-The bias values come from the `[bias]` table of `sizing/input_stage.toml`, like the sizes:
-
-| key | value | sets |
-|---|---|---|
-| `ref_nx` | 4 | the diode's Nx; at the pair's Nx each side carries the reference current |
-| `ref_ma` | 0.26 mA | the reference current at 300 K |
-| `cascode_gate_v` | 1.05 V | the cascode gate |
-
-`dibas params` writes the sizes and these values as `.param input_stage_KEY` lines into
-`cells/input_stage_params.spice` beside the netlist, and signoff includes that file through
-`$cells`, so a second size built elsewhere brings its own bias. The bench writes no size or
-bias value itself. VG = 1.05 V is the highest gate bias that stays below the lowest supply
-(1.08 V), which gives the HBT the largest VCE = VG - VGS that a fixed gate source can give at
-every corner.
-
-Figures from `signoff run signoff/frontend_diff.toml` on the extracted input_stage, run
-2026-12-23 (vbc_max_v is the higher base-collector voltage of the two HBTs; above 0 V the
-collector junction is forward-biased; ic_p_ma and ic_n_ma are the RFP and RFN sides' currents):
-
-| corner | vce_min_v | vbc_max_v | vgs_min_v | vds_min_v | ic_p_ma | ic_n_ma |
-|---|---|---|---|---|---|---|
-| tt | 0.185 | 0.591 | 0.865 | 1.015 | 0.240 | 0.240 |
-| slow_hot | 0.112 | 0.576 | 0.938 | 0.968 | 0.263 | 0.263 |
-| fast_cold | 0.258 | 0.575 | 0.792 | 1.062 | 0.195 | 0.195 |
-| slow_cold | 0.154 | 0.690 | 0.896 | 0.926 | 0.186 | 0.186 |
-| fast_hot | 0.203 | 0.470 | 0.847 | 1.117 | 0.321 | 0.321 |
-
-Each side carries less than the reference's 0.26 mA x T/300 K (0.240 against 0.260 mA at
-tt). The base current's drop across the rppd base resistor, the saturated HBT and the diode's
-self-heating (it dissipates more than the pair's HBTs) all lower it. The two sides are equal
-because the cell is symmetric, and a one-sided fault shows as two different currents.
-
-The project's rows `input_vce` (vce_min_v >= 0.25 V) and `input_vbc` (vbc_max_v <= 0 V,
-DR20) hold the stage out of saturation. `input_vce` holds only at fast_cold and `input_vbc`
-at no corner: the HBT is saturated, its collector junction forward-biased by 0.47 to 0.69 V.
-Both are listed in `signoff/pending` with their worst figures (0.112 V at slow_hot,
-+0.690 V at slow_cold). Cause: the stacked cascode's VGS is 0.79 to 0.94 V (vgs_min_v above),
-and a fixed VG cannot rise above the 1.08 V supply, so VCE = VG - VGS stays small. The cascode
-is to be AC-coupled instead (DR11), which is the next version of this cell.
-
-Second simulations (`.venv/bin/python -m pytest tests/test_input_op.py`, run 2026-12-23, tt
-models at 27 C unless stated, schematic netlist with the committed params file):
-
-| figure | bench | held against | tolerance |
-|---|---|---|---|
-| VGS, each side | 0.8651 V | lone sg13_lv_nmos at the same drain current, VDS and source voltage: 0.8651 V | 5 mV |
-| VBC, each side | 0.5911 V | lone npn13G2 of the same Nx at the bench's collector current and VCE, VBE - VCE: 0.5911 V | 1 mV |
-| each side's current, 27 C | 0.2399 mA | 0.26 mA x T/300 K x Nx/ref_nx: 0.2601 mA | up to 15 % below |
-| each side's current, 125 C | 0.3000 mA | the same law: 0.3451 mA | up to 15 % below |
-| currents with Nx 4/1, both orders | 0.2401 and 0.0629 mA (ratio 3.81) | a ratio of 4 | 10 % |
-
-The same file runs the bench with one HBT at a quarter of the other's area, in both orders,
-and checks that the lower VCE, VGS and VDS and the higher VBC are picked whichever side holds
-them. A run without the params file, or with a params file that lacks the `[bias]` values,
-must fail.
-
-## Layout
-
-`layout/input_stage.py` places the devices from their own GDS (`make gds` draws them from
-`sizing/input_stage.toml`: Magic for the nmos, cap_cmim, rppd and ptap, the kit's PCell for
-one npn13G2 per side) with `layout/place.py`, which reads each device's box and pins (the
-metal under each terminal label) and sizes via stacks from the kit's rule deck. No
-coordinate of a device or wire is written in the script; spacings are the rule deck's
-(Mn.f, 0.6 um, between nets and devices). The P side sits at x < 0 and is mirrored to
-x > 0, each side from its own npn, so nx_p and nx_n may differ. Bottom to top: the nmos row
-(drains down to OP/ON, sources up to the collector bar, gates joined across the centre as
-VG, a ptap at the centre tied to VSS); the npn row, flipped so that the collector bar faces
-the nmos, with R1/R2 between it and the centre line and each base bar level with its resistor's top
-pin (EXTBlock drawn over each rppd, which Magic leaves out); a band with the emitter stacks
-up to TopMetal1 and the cross-coupling, where C1's bottom plate runs on Metal3 to a Metal1
-strip over Q2's base bar and R2's top pin, and C2's on Metal4 to Q1's, crossing once at the
-centre; the two caps on top.
-
-![input_stage layout](figures/layout_input_stage.png)
-
-The operating-point figures above were rerun on this layout (2140.1 um^2 with the RF wires
-below; 1781.1 um^2 before them) with `signoff run signoff/frontend_diff.toml`, 2026-12-23, and
-agree with the earlier layout's within 0.1 mV: the bench is a DC operating point, where only the
-wiring's resistance plays a part, and it carries the base currents only.
-
-## RF wiring and via arrays
-
-Every RF path of the cell runs on wires 2.5 um wide and changes level through via arrays. A
-via array (`Drawing.via_array` in `layout/place.py`) joins two wires with a square pad as wide
-as the narrower wire, placed where they overlap, on every metal between them, and fills each
-level with n x n cuts. n comes from the kit's rule deck: cut size, space and an enclosure of
-0.05 um on every side, and the wider space of 0.29 um once an array has more than 3 rows and
-3 columns (V1.b1, Vn.b1). TopVia1 has its own rules (0.42 um cut and space, 0.42 um
-TopMetal1 enclosure). A wire too narrow for two cuts per side is refused.
-
-| pad width | Via1 to Via4 | TopVia1 |
-|---|---|---|
-| 1.30 um | 3 x 3 | 1 x 1 |
-| 1.72 um | 3 x 3 | 1 x 1 |
-| 1.73 um | 4 x 4 | 1 x 1 |
-| 2.10 um | 4 x 4 | 2 x 2 |
-| 2.50 um | 5 x 5 | 2 x 2 |
-
-We chose 2.5 um because it is the narrowest half micron at which TopVia1 takes 2 x 2 cuts.
-Via1 to Via4 then take 5 x 5, so a level change through 9 ohm cuts costs about 0.4 ohm.
-`tests/test_place.py` holds the counts, including 1.72 um, just under the width that takes a
-fourth column.
-
-| path | wiring |
+| port | role |
 |---|---|
-| emitter to C1's top plate (EP) | Metal2 riser from the emitter, arrays from Metal2 to TopMetal1 under the cap, TopMetal1 into the plate |
-| C1's bottom plate to Q2's base and R2's top pin (BN) | Metal5 tab at the cap's inner corner, arrays down to Metal3, Metal3 across the centre line and down, arrays onto a Metal1 strip 2.5 um high that covers the base bar and R2's top pin |
-| C2's bottom plate to Q1's base and R1's top pin (BP) | the same on Metal4 |
-| collector to the cascode's source (CP, CN) | a Metal1 pad under the collector bar, a 5 x 5 Via1 array, Metal2 down to a 2.5 um source bar |
-| cascode's drain to OP, ON | the drain stripes down to a 2.5 um drain bar that holds the port label |
+| EP, EN | RF inputs (the HBTs' emitters) |
+| OP, ON | outputs (the cascodes' drains), into the second stage |
+| VB | base bias, from the reference's diode npn13G2 |
+| VG | cascode gate, from the reference's diode-connected sg13_lv_nmos replica |
+| VDD, VSS | supply; Lfc's and La's taps are on VDD, Ld's and Lfs's on VSS |
 
-Two parts of these paths cannot hold an array. Each stripe of the cascode is 0.26 um wide and
-takes one column of two Via1, as many as fit. The rppd's head holds a single Via1 of its own,
-which is now off the RF path, because the cross-coupling lands on the base strip.
+## How DIBAS sizes it
 
-### Series resistance of the RF paths
+`dibas size --stage input` reads the device tables (`tables/`) and the coil model
+(`dibas/coils/`) and nothing else. Each choice is printed with its reason; the run of
+2026-12-23 (about four minutes on one core) gave:
 
-`extract/path_resistance.py` reads an extracted netlist with resistance, leaves every device
-open, forces 1 mA from one end of each path to the other and prints the resistance as
-`name = value`. An end is a port or every terminal of one device model on one net (for
-example `cap_cmim@bn` is C1's bottom plate), and several nodes of one end are joined, as the
-two drain stripes conduct in parallel. The figures below come from two runs on 2026-12-23.
-
-- Before: the layout with one cut per level (the previous `layout/input_stage.py` and
-  `layout/place.py`, the same device GDS), built with `make netlists gds` and extracted with
-  `signoff extract signoff/frontend_diff.toml input_stage` after `parasitics = "rc"` had been
-  set for input_stage. Netlist `build/extracted/input_stage.spice`.
-- After: this layout, `make netlists gds extracted` and `signoff run
-  signoff/frontend_diff.toml`. Netlist `build/signoff/frontend_diff/netlists/input_stage.spice`,
-  which `signoff extract` writes with the same figures.
-
-Both were read with `.venv/bin/python extract/path_resistance.py NETLIST`.
-
-| path | printed as | before (ohm) | after (ohm) |
-|---|---|---|---|
-| C1's bottom plate to Q2's base | `c1_to_bn_ohm` | 52.55 | 16.88 |
-| C2's bottom plate to Q1's base | `c2_to_bp_ohm` | 52.57 | 16.88 |
-| the same to the rppd's metal head | 15.06 less | 37.49 | 1.82 |
-| EP to C1's top plate | `ep_to_c1_ohm` | 5.97 | 1.87 |
-| EP to Q1's emitter | `ep_to_q1_emitter_ohm` | 0 | 0 |
-| Q1's collector to M1's source | `q1_collector_to_m1_ohm` | 0.001 | 0.001 |
-| M1's drain to OP | `m1_drain_to_op_ohm` | 5.38 | 5.37 |
-
-The N side's emitter, collector and drain paths print the same figures as the P side's.
-
-Note that Magic cannot place an npn13G2's terminals in its resistance network. Its log
-(`build/signoff/frontend_diff/cells/input_stage/rc/extract.log`) says, for each HBT:
-
-    Missing gate connection of device at (1447 -140) on net w_1447_n140
-    Warning:  Orphaned node "w_1447_n140#" arbitrarily attached to "w_1447_n140.t0"
-    Missing terminal connection of device at (1447 -140) on net a_1465_n484
-    Warning:  Orphaned node "a_1465_n484#" arbitrarily attached to "a_1465_n484.t1"
-
-so each base lands on the rppd's poly terminal and each collector on the cascode's source
-node. The base then sits behind the rppd's head contact, which Magic's `flat.res.ext` gives as
-a 15.06 ohm branch that leads nowhere else, so the cap-to-strip figure is the printed one less
-15.06 ohm. Before the arrays, Magic wrote the whole net as one resistor and the 37.49 ohm
-figure is the same subtraction. The benches therefore see 15 ohm more than the wiring in
-series with each base, and no resistance between collector and source. The EP figure is 0
-because the EP label lies on the emitter's Metal2. signoff's pex notes the same limit ("Magic
-extracts no resistance in the wires to an npn13G2"). The drain figure is set by the cascode's
-stripes, which the arrays cannot widen.
-
-The operating-point figures of the same `signoff run`, on the netlist with resistance, agree
-with the table above to every printed digit at all five corners, because the bench is a DC
-operating point.
-
-### Area
-
-The band grows by two 2.5 um levels and the source and drain bars grow to 2.5 um, so the cell
-is taller. The committed size keeps its width, which the caps set, while the Nx 8 size grows
-wider because R1 and R2 now sit outside the landings. drc and lvs pass for input_stage at all
-three sizes (`signoff run signoff/frontend_diff.toml -D cells=... -D gds=... --only drc,lvs`,
-2026-12-23).
-
-| sizing | before (um^2) | after (um^2) |
+| element | size | reason |
 |---|---|---|
-| `sizing/input_stage.toml` | 1781.1 (43.00 x 41.42 um) | 2140.1 (43.00 x 49.77 um) |
-| `tests/cases/input_stage_wide.toml` | 1881.8 | 2492.8 (49.10 x 50.77 um) |
-| `tests/cases/input_stage_quarter.toml` | 1781.1 | 2140.1 |
+| Q1, Q2 | Nx 4, Ic 0.296 mA at tt | gm 10.0 mS = 1 / (2 x 50 ohm) from the table at tt, VCE 1.2 V; Nx 4 is the least that the quarter-area faults divide (1.16 mA/um^2, fT 78 GHz) |
+| C1, C2 | 48.58 x 48.58 um | at least 16.19 um (95 % of the opposite emitter's swing on the base), then grown with Ld for the lowest S11 |
+| R1, R2 | rppd 0.5 x 10 um | 5.2 kohm at tt, far above the base's RF impedance; its base-current drop is in the bias |
+| M1, M2 | w 6.49 um, 6 fingers, 1.0 mA at tt | the widest with fT >= 48 GHz at all 27 conditions, 1 % inside that limit |
+| C7, C8 | 20.98 x 20.98 um | 663 fF each, 5 ohm together at 24 GHz |
+| Lfc, Lfs | w 4, s 3, d 130 um, two turns, 1301 pH differential each | the largest tank Rp at slow_hot among the drawable coils with SRF >= 1.25 x 24 GHz: 1230 ohm a side |
+| C3, C4 (Cc) | 14.82 x 14.82 um (332 fF) | 10 % of the lesser of the cascode's 1 / (gm + gmb) (200 ohm) and Lfs's reactance (247 ohm a side) |
+| C5 | 3.32 x 3.32 um | tunes the fold node to 24 GHz at tt (greatest gain) |
+| La | w 8, s 3, d 100 um, two turns, 863 pH differential | the largest tank Rp at slow_hot: 1786 ohm a side |
+| C6 | 2.07 x 2.07 um | tunes the load to 24 GHz at tt |
+| Ld | w 4, s 3, d 65 um, two turns, 557 pH differential | the lowest S11 over 22 to 26 GHz at tt among coils with SRF >= 2.5 x 24 GHz |
 
-### Floating nets on the resistors
+The figure that sizes each tank is its parallel resistance at 24 GHz with the coils' own
+capacitance and losses in it, at slow_hot's metal and temperature. Larger coils give more Rp
+until their self-resonance reaches the rule, so the search ends on the largest coil whose
+resonance with the node's own capacitance (HBT collector, cascode source at 24 GHz) still
+needs some added capacitance, and C5 or C6 supplies it.
 
-The extracted netlist holds two nets that no device terminal reaches, named after a corner
-of each rppd (`net_3_6_n10_24` and `net_n4_1_n10_24`), and signoff ties each to ground through
-1e15 ohm. Each is the body of an rppd, 0.5 x 10 um of unsalicided p+ poly. Magic keeps that
-body as a node of its own, as it keeps a MOS gate, and gives it the body's capacitance (1.31 fF
-to VSS), but the rppd is written with only its two terminals and the substrate. The node looks
-like a piece at the VB end only because Magic names a net after its lowest left corner. The
-cause is neither `bar 0` nor the contact head, and no drawing of ours removes it. Its effect is
-small, since it couples about 0.03 fF to a base and 0.03 fF to VB, and the kit's rppd model
-has its own terms for the body's area and perimeter (a1, a2, p1, p2 in `resistors_mod.lib`).
+Every coil is a centre-tapped `inductor3` with its tap on VDD or VSS, and its subcircuit now
+carries its own capacitance (`doc/inductors.md`), so ngspice and DIBAS see the same coil.
 
-## Second size
+### Options ranked, and what was refused
 
-A size moves the layout: the same scripts draw input_stage at a second size,
-`tests/cases/input_stage_wide.toml` (nmos_w_um = 4.0, twice the cascode width, and Nx = 8
-on both sides), and at the asymmetric size of the quarter-area faults,
-`tests/cases/input_stage_quarter.toml` (nx_p = 4, nx_n = 1). Each builds under `build/`
-without touching `cells/` or `build/gds/`, and signoff reads it through the configuration's
-`[vars]` (`cells`, `gds`) set with `-D`. The spiral cells keep their committed netlists. Run
-once outside CI, 2026-12-23, from the project root after `make .venv/stamp`:
+Each option is sized as above, refused if it breaks a rule at any condition (fT >= 48 GHz
+everywhere; VBC <= 0 V and VDS - VDSsat >= 0.1 V at slow_cold and slow_hot), and ranked by
+the predicted NF at slow_hot:
 
-    make netlists gds
-    signoff run signoff/frontend_diff.toml --only drc,lvs
-
-    make netlists gds SIZING_input_stage=tests/cases/input_stage_wide.toml SCH=build/wide/xschem CELLS=build/wide/cells GDS=build/wide/gds
-    signoff run signoff/frontend_diff.toml -D cells=build/wide/cells -D gds=build/wide/gds --only drc,lvs
-
-    make netlists gds SIZING_input_stage=tests/cases/input_stage_quarter.toml SCH=build/quarter/xschem CELLS=build/quarter/cells GDS=build/quarter/gds
-    signoff run signoff/frontend_diff.toml -D cells=build/quarter/cells -D gds=build/quarter/gds --only drc,lvs
-
-Each signoff run prints the same verdict line:
-
-    SIGNOFF PARTIAL frontend_diff (not signed off): 1 passed; open: lvs; not run: lock, pex, lef, spec, rebuilt, goals, faults
-
-drc passes on all three cells. lvs is open only on spiral_la_core, whose `tool:` row in
-`signoff/pending` explains why, while input_stage and spiral_la match:
-
-| sizing | input_stage drc | input_stage lvs | input_stage.area_um2 |
+| option | NF at slow_hot (dB) | gain at slow_hot (dB) | outcome |
 |---|---|---|---|
-| `sizing/input_stage.toml` (Nx 4/4, nmos w 2 um) | no violation | 8 devices and 7 ports match | 2140.1 |
-| `tests/cases/input_stage_wide.toml` (Nx 8/8, nmos w 4 um) | no violation | 8 devices and 7 ports match | 2492.8 |
-| `tests/cases/input_stage_quarter.toml` (Nx 4/1) | no violation | 8 devices and 7 ports match | 2140.1 |
+| NMOS fold, cascode 0.3 mA | 8.30 | 4.5 | ranked |
+| NMOS fold, 0.5 mA | 6.96 | 7.8 | ranked |
+| NMOS fold, 0.7 mA | 6.60 | 8.8 | ranked |
+| NMOS fold, 1.0 mA | 6.43 | 9.3 | chosen |
+| NMOS fold, 1.5 mA | 6.46 | 10.0 | ranked |
+| NMOS fold, 2.0 mA | | | refused: fT 48.0 GHz at ss_125_1v08 once the coils were chosen |
+| PMOS fold, 0.3 to 2.0 mA | 5.67 to 6.65 if built | 8.2 to 10.9 | refused: the pmos reaches at most 31.6 GHz fT at slow_hot at any width |
 
-The area is the cell's bounding box, which the two 20 x 20 um caps set in width: Nx = 8
-widens the npn row past them (49.10 x 50.77 um), while Nx = 1 on one side only narrows
-that side's npn inside the caps' width (43.00 x 49.77 um, as at the committed size). As a
-check that `-D` really swaps the inputs, the wide netlist against the committed GDS
-(`-D cells=build/wide/cells` alone, same date) fails lvs on both npn13G2 (emitters=8 in the
-schematic, 4 in the layout) and both nmos (W 4 against 2).
+The PMOS fold needs one fold coil a side where the NMOS fold puts Lfc and Lfs in parallel, so
+its tank holds twice the Rp with the same coils, and DIBAS predicts it 0.7 dB better at
+slow_hot. It cannot meet the cascode's fT rule: sg13_lv_pmos peaks at 42.8 GHz at tt and
+31.7 GHz at slow_hot (`doc/characterisation.md`).
+
+### The noise figure at slow_hot: first attempt
+
+The specification's 5.5 dB is the LNA's, at the second stage's output. The second stage adds
+(F2 - 1) / G1 by Friis. We leave it 0.5 dB: with the input stage's available gain near 10 dB at
+slow_hot that allows the second stage an NF of about 6.8 dB. So the input stage's own row
+`input_nf` is 5.0 dB.
+
+The chosen stage reads 6.73 dB at slow_hot in ngspice (6.43 dB predicted), 1.7 dB over its
+share, so `input_nf` stands listed. DIBAS's breakdown of the stage's own noise at slow_hot:
+the input HBTs 42 %, La 20 %, Lfc and Lfs 19 %, the cascodes' drain noise 15 %, Ld 4 %. What
+limits it is the cascode: the fT rule holds it at a gm/ID near 3 (VGS about 1.05 V at
+slow_hot), so its 1 / (gm + gmb) of about 200 ohm a side shares the signal with fold tanks of
+1.2 kohm a side, which is what the largest drawable coil pair gives; the stage's gain is then
+only 8.7 dB at slow_hot, and La's and the fold coils' noise weigh in against it.
+
+What DIBAS tried: the cascode's current from 0.3 to 2 mA with its width at the fT limit, the
+fold and load coils over w 4 to 14 um, s 2 and 3 um, d 30 to 150 um, the fold and load tuning
+caps, Ld with C1 up to three times its least size, and the PMOS fold. This is the first of the
+three recorded attempts that a row out of reach needs; the levers left are the bias law (a
+PTAT reference instead of delta-VBE over rppd) and a smaller gain spread, and the cascode's fT
+rule itself, which the PMOS fold and a wider NMOS would both need relaxed.
+
+## Bias
+
+The benches bias the stage ideally until the reference cell exists, but on the reference's
+law from the start: a delta-VBE voltage (VT ln 8) across the kit's rppd sets the reference
+current, so every mirrored current scales with T / R(corner, T) (DR25). Ideal current-
+controlled sources copy it into a diode npn13G2 (Nx `ref_nx`) for VB, fed `ref_ma` at tt,
+27 C, and into a diode-connected sg13_lv_nmos (one finger of the cascode) for VG. DIBAS solves
+the same bias from the tables: VB from the diode, each side's current from VB less the base
+current's drop across R1 and the emitter coil's, VG from the replica and each cascode's
+current at that VG and its own VDS.
+
+Note that VG sits at 1.05 V at slow_hot, 30 mV under the supply: the real reference's current
+source into the replica will need a way round that (the reference cell, not built).
+
+## Benches and rows
+
+| bench | prints |
+|---|---|
+| `benches/input_op.sp` | `vce_min_v`, `vbc_max_v`, `vgs_min_v`, `vds_margin_min_v` (VDSsat as 2 / (gm/ID) of each cascode), `ic_p_ma`, `ic_n_ma`, `id_casc_ma` |
+| `benches/input_sp.sp` | `s11_max_db` (differential-mode, 22 to 26 GHz), `s11_24_db`, `gain_db` (OP - ON over the source EMF at 24 GHz) |
+| `benches/input_noise.sp` | `nf_db` (24 GHz), `nf_max_db` (22 to 26 GHz), both referred to a 290 K source |
+| `benches/input_prove.py` | DIBAS's prediction against the three benches: `gain_error_db`, `nf_error_db`, `bias_error_pct`, and the same for the old scripts' way (`*_typical`) |
+
+Every bench loads each output with the same stand-in for the second stage's input, 1 kohm in
+parallel with 40 fF a side, noiseless, as DIBAS does. It stands for a common-emitter npn13G2
+pair near 1.5 mA with a 0.6 nH emitter coil: the real part of its input is about
+omega_T Le (1 kohm at 270 GHz), and Cmu's Miller share and the interstage cap's plate give
+the 40 fF.
+
+The noise bench refers F to 290 K, F = 1 + (F_sim - 1) T / 290 (DR12). A matched 6.02 dB
+pad in place of the cell reads 6.13 dB at 27 C and 7.09 dB at 125 C, and bare wires read 0 dB
+(`tests/test_input_benches.py`).
+
+Figures from `signoff run signoff/frontend_diff.toml --only spec` on the schematic,
+2026-12-23:
+
+| corner | s11_max_db | nf_db | gain_db | vce_min_v | vbc_max_v | vds_margin_min_v |
+|---|---|---|---|---|---|---|
+| tt | -9.76 | 4.18 | 12.09 | | | |
+| slow_hot | -9.90 | 6.73 | 8.71 | 1.078 | | 0.393 |
+| slow_cold | | 3.89 | 11.51 | | -0.235 | |
+| fast_cold | -9.38 | 2.83 | 13.70 | | | |
+| fast_hot | -9.95 | 4.67 | 12.43 | | | |
+
+(Each row's worst corner is filled; `build/signoff/frontend_diff/spec/values.csv` holds every
+figure.) `input_vce`, `input_vbc` and `input_vds_margin` hold at every corner. `input_s11`
+misses by 0.05 to 0.6 dB: the emitter node resonates above the band, since Ld is held to its
+2.5 x self-resonance rule, and DIBAS reads S11 0.2 to 0.7 dB better than ngspice. `input_nf`
+misses at slow_hot as above. Both stand in `signoff/pending`.
+
+## Prediction against ngspice
+
+`input_prove`, same run (gain and NF at 24 GHz; "old way" is the tt table at the corner's
+temperature and supply, ideal coils of Q 25 with 20 fF per nH, PTAT bias):
+
+| corner | gain DIBAS / ngspice (dB) | NF DIBAS / ngspice (dB) | bias error (%) | gain error, old way (dB) | NF error, old way (dB) | bias error, old way (%) |
+|---|---|---|---|---|---|---|
+| tt | 12.85 / 12.09 | 3.91 / 4.18 | 1.5 | 13.7 | 4.28 | 1.5 |
+| slow_hot | 9.33 / 8.71 | 6.43 / 6.73 | 2.3 | 11.0 | 3.18 | 21.9 |
+| slow_cold | 12.16 / 11.51 | 3.67 / 3.89 | 1.4 | 13.2 | 3.54 | 14.3 |
+| fast_cold | 14.74 / 13.70 | 2.57 / 2.83 | 0.9 | 15.3 | 4.56 | 11.0 |
+| fast_hot | 13.41 / 12.43 | 4.30 / 4.67 | 2.0 | 14.5 | 5.18 | 12.5 |
+
+All three prediction rows hold at every corner (at most 1.04 dB, 0.37 dB and 2.3 %). The old
+way misses by 11 to 15 dB in gain: its coils have no self-capacitance to speak of, so the
+tanks it tunes resonate far from where the drawn coils do.
+
+## Quarter-area faults, predicted (DR4)
+
+S11 worst over the band from `dibas predict` with Q1 at Nx 1, and with both at Nx 1, the bias
+unchanged (the diode is fed `ref_ma` whatever the pair's Nx), same sizes, 2026-12-23:
+
+| corner | design (dB) | Q1 at Nx 1 (dB) | both at Nx 1 (dB) |
+|---|---|---|---|
+| tt | -10.10 | -6.28 | -2.82 |
+| slow_hot | -10.42 | -6.09 | -2.92 |
+| fast_cold | -9.58 | -6.46 | -2.80 |
+| slow_cold | -10.33 | -6.05 | -2.66 |
+| fast_hot | -9.85 | -6.52 | -2.95 |
+
+Both faults would be caught by `s11` at every corner, with 3.6 dB of margin or more. The faults
+themselves are not built yet.
+
+## Crossings
+
+`make crossings` runs `input_op` and `input_sp` at the crossings that the five corners do not
+hold, outside CI, into `doc/crossings.md` (run 2026-12-23 on the sizes above). The headroom
+rows hold at all seven: the least VDS margin is 0.29 V with bcs resistors and ss MOS at
+125 C and 1.08 V, where the law pushes the cascode to 1.43 mA. `input_s11` misses at five of
+seven, worst -9.16 dB with wcs passives and ff transistors at -40 C, the same shortfall as at
+the corners (the emitter tank, above); it stands with `input_s11` in `signoff/pending`.
+
+## RF devices and LVS
+
+M1 and M2 carry rfmode=1 through their own format attributes. signoff's LVS passes with it on
+the old layout (its netgen reduction does not compare rfmode), but the kit's KLayout deck
+compares it and fails on a plain MOS drawn for an rfmode=1 device, so the layout must draw the
+cascodes as RF MOS.
