@@ -8,7 +8,7 @@ export PDK
 # Cells netlisted from sizing/CELL.toml and xschem/CELL.sch. Those with a layout are listed in
 # layout/Makefile's LAYOUT_CELLS (none now). A second size builds elsewhere without touching the
 # committed files, e.g.
-#   make netlists SIZING_input_stage=tests/cases/input_stage_wide.toml \
+#   make netlists SIZING_input_stage=tests/cases/input_copy_seed.toml \
 #       SCH=build/wide/xschem CELLS=build/wide/cells
 CELL_NAMES = input_stage
 export CELL_NAMES

@@ -76,10 +76,10 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        before the faults are built; a fault that is not caught stays a listed miss.
      - ``tests/test_sizing.py::test_size_past_limit_refused`` (one Nx per side, ``nx_p``
        and ``nx_n`` in ``sizing/input_stage.toml``); the layout draws the two sides at
-       different Nx. ``dibas predict`` with Q1 at Nx 1 and with both at Nx 1 reads S11 -6.05 to
-       -6.52 dB and -2.66 to -2.95 dB at the five corners (``doc/input_stage.md``, Quarter-area
-       faults, 2026-12-23), so both would be caught. The faults themselves: not built yet:
-       step 5.
+       different Nx. ``dibas predict`` with Q1 at Nx 1 and with both at Nx 1 reads S11 -9.79 to
+       -10.15 dB and -4.20 to -4.49 dB at the five corners (``doc/input_stage.md``,
+       Quarter-area faults, 2026-12-23): the pair fault would be caught everywhere, the
+       one-sided one at slow_hot only. The faults themselves: not built yet: step 5.
    * - DR5
      - In an idealised voltage-mode ring mixer driving high-impedance buffer gates, an
        open LOP drops the IF output only from 12.58 mV to 12.35 mV (0.16 dB), so the
@@ -249,7 +249,7 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        one and two turns at 1.25 x, ``doc/inductors.md``). ``dibas size --stage input`` sizes
        the fold and load tanks for their Rp at slow_hot with the coils' own capacitance in,
        within the 1.25 x rule (``doc/input_stage.md``, 2026-12-23); ``input_nf`` reads
-       6.73 dB at slow_hot and stands listed.
+       6.34 dB at slow_hot and stands listed.
    * - DR18
      - A stacked NMOS-on-NMOS second stage at 2.5 mA (both devices 25 um, gate 1.05 V)
        leaves VDS1 at 0.230 V against VDSsat 0.325 V at slow_hot (0.193 V against 0.281 V
@@ -410,8 +410,8 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
      - Every bench and DIBAS use the reference's law for mirrored currents.
      - The input stage's three benches and ``dibas predict`` bias on VT ln 8 over the kit's
        rppd (``doc/input_stage.md``, Bias); ``tests/test_input_op.py::test_currents_follow_the_law``
-       at tt, 125 C and slow_hot; ``input_bias_prediction`` holds within 2.3 % at the five
-       corners (2026-12-23). The reference cell: not built yet.
+       at tt and 125 C (at slow_hot a listed miss: 0.15 % above the reference);
+       ``input_bias_prediction`` holds within 1.95 % at the five corners (2026-12-23). The reference cell: not built yet.
    * - DR26
      - The coils' sheet resistance sat at its 11 mohm/sq target at every corner: a coil set
        that passes NF at slow_hot with target metal (5.35 dB) fails it with the slow
@@ -425,7 +425,10 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        fast_cold and tt with nothing from the bench, 7.5 for slow devices with res_bcs, an
        instance's own value, the thresholds just either side, and a run without a resistor
        section fails; la in ``models/inductors.spice`` at slow_hot reads the model's R at
-       14.5 mohm/sq and 125 C. Not built yet: step 5 (the crossings run).
+       14.5 mohm/sq and 125 C. ``dibas predict`` takes the same metal for each condition
+       and meets ngspice's NF within 0.33 dB at slow_hot (``input_prove``, 2026-12-23);
+       ``dibas crossings`` runs the input stage with each resistor section's metal against
+       the opposite transistors (``doc/crossings.md``, 2026-12-23).
    * - DR29
      - The kit's inductor3 symbol orders its pins LA, LC (the tap), LB, substrate, and its
        format writes m=: a subcircuit declared LA LB LC SUB swaps tap and far end in every
@@ -453,8 +456,12 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
      - ``dibas inductors`` (2026-12-23, ``doc/inductors.md``): under 1.25 x 24 GHz a
        two-turn centre-tapped coil reaches 775 pH a side (at the fitted range's d limit),
        single-ended spirals 580 pH (one turn) and 933 pH (two turns, port Q 5.1); the
-       comparison for 300 pH to 1 nH a side. Not built yet: step 4 (the input stage
-       sized with them).
+       comparison for 300 pH to 1 nH a side. ``dibas size --stage input`` (2026-12-23) sizes
+       every coil of the input stage from drawable centre-tapped coils inside the fitted
+       range and its rule (fold coils 1301 pH differential, SRF >= 30 GHz), ranks them by
+       tank Rp with their own capacitance, which the SPICE subcircuit now carries too, and
+       ``tests/test_stage_input.py::test_self_resonance_just_past`` refuses a coil just past
+       the rule.
    * - DR31
      - The model's turn-to-turn capacitance was a side-wall plate only: 1.5 epsilon per
        length for w 10, s 2 um where a 2-D panel solve of the section gives about 2.9, so
@@ -473,10 +480,11 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
      - high
      - DIBAS sizes the input stage for NF at slow_hot with drawable coils, ranks the PMOS
        fold, and a row out of reach stands listed after three recorded attempts.
-     - ``dibas size --stage input`` (2026-12-23): the NMOS fold at 1.0 mA reads 6.73 dB in
-       ngspice (6.43 dB predicted) against the input stage's 5.0 dB share; the PMOS fold,
-       5.67 dB if built, is refused by the cascode's fT rule (``doc/input_stage.md``). First
-       of the three attempts; ``input_nf`` stands in ``signoff/pending``.
+     - ``dibas size --stage input`` (2026-12-23): the NMOS fold at 1.0 mA reads 6.34 dB in
+       ngspice (6.01 dB predicted) against the input stage's 5.0 dB share; the PMOS fold,
+       5.19 to 6.42 dB if built, is refused by the cascode's fT rule
+       (``doc/input_stage.md``). First of the three attempts; ``input_nf`` stands in
+       ``signoff/pending``.
 
 Findings from the project's own runs
 ------------------------------------

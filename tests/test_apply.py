@@ -36,7 +36,9 @@ RFMODE_FORMAT = ('format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@
 
 
 def _only(instances):
-    s = _sizes(nx_p=8, nx_n=2, casc_w_um=4.0, ld_d_um=80.0)
+    # every value that the cases below spell out is set here, whatever the sizing file holds
+    s = _sizes(nx_p=8, nx_n=2, casc_w_um=4.0, casc_ng=2, ld_w_um=6.0, ld_s_um=2.5,
+               ld_d_um=80.0, ld_turns=2)
     s["instances"] = {k: v for k, v in s["instances"].items() if k in instances}
     return s
 
@@ -95,15 +97,17 @@ def test_unclosed_block_refused():
 
 
 def test_netlist_follows_a_changed_size(tmp_path):
-    # Sizes changed in a copy of the sizing file (the cascode width, the EN side's Nx and the
-    # load coil's inner diameter): the make target writes them into a copy of the schematic
-    # and xschem's netlist carries them; the committed schematic and netlist stay as they are.
+    # Sizes changed in a copy of the sizing file (the cascode width, the EN side's Nx, the
+    # load coil's inner diameter and C9's width): the make target writes them into a copy of
+    # the schematic and xschem's netlist carries them; the committed schematic and netlist
+    # stay as they are.
     assert shutil.which("xschem"), "xschem not found on PATH"
     text = SIZING.read_text()
     text, n1 = re.subn(r"^casc_w_um = \S+", "casc_w_um = 4.0", text, flags=re.M)
     text, n2 = re.subn(r"^nx_n = \S+", "nx_n = 1", text, flags=re.M)
     text, n3 = re.subn(r"^la_d_um = \S+", "la_d_um = 120.0", text, flags=re.M)
-    assert n1 == n2 == n3 == 1
+    text, n4 = re.subn(r"^ce_w_um = \S+", "ce_w_um = 7.5", text, flags=re.M)
+    assert n1 == n2 == n3 == n4 == 1
     sizing = tmp_path / "input_stage.toml"
     sizing.write_text(text)
     tomllib.loads(text)
@@ -121,12 +125,16 @@ def test_netlist_follows_a_changed_size(tmp_path):
     assert re.search(r"^XM2 .*\bw=4u\b.*\brfmode=1$", net, re.M), net
     assert re.search(r"^XQ1 .*\bNx=4\b", net, re.M), net
     assert re.search(r"^XQ2 .*\bNx=1\b", net, re.M), net
-    assert re.search(r"^XL4 OP VDD ON VSS inductor3 w=6u s=2.5u d=120u nr_r=2$", net, re.M), net
+    la = load_sizes(SIZING)
+    la_ws = f"w={spice_value('la_w_um', la['la_w_um'])} s={spice_value('la_s_um', la['la_s_um'])}"
+    assert re.search(rf"^XL4 OP VDD ON VSS inductor3 {la_ws} d=120u nr_r=2$", net, re.M), net
+    assert re.search(r"^XC9 EP EN cap_cmim w=7.5u l=\S+ m=1$", net, re.M), net
     assert net.splitlines()[0] == f"** sch_path: {tmp_path / 'xschem' / 'input_stage.sch'}"
     params = (tmp_path / "cells" / "input_stage_params.spice").read_text()
     assert ".param input_stage_casc_w_um = 4\n" in params
     assert ".param input_stage_nx_n = 1\n" in params
     assert ".param input_stage_la_d_um = 120\n" in params
+    assert ".param input_stage_ce_w_um = 7.5\n" in params
     assert (ROOT / "xschem" / "input_stage.sch").read_text() == before
 
 

@@ -4,6 +4,7 @@ without a layout."""
 
 import os
 import re
+import tomllib
 import shutil
 import subprocess
 import sys
@@ -56,8 +57,12 @@ def built(tmp_path_factory):
                       spirals="sizing/spiral_la.toml")
 
 
+COMMITTED = tomllib.loads((ROOT / "sizing" / "input_stage.toml").read_text())
+
+
 @pytest.mark.parametrize("cell,nx_p,nx_n,casc_w,la_d", [
-    ("input_stage", 4, 4, 2.0, 100.0),
+    ("input_stage", COMMITTED["nx_p"], COMMITTED["nx_n"], COMMITTED["casc_w_um"],
+     COMMITTED["la_d_um"]),
     ("input_copy", 8, 2, 4.0, 80.0),
 ])
 def test_two_cells_in_one_run(built, cell, nx_p, nx_n, casc_w, la_d):
@@ -105,7 +110,8 @@ def test_other_kit_in_environment_ignored(tmp_path):
     assert not (tmp_path / "magic.pdk").exists()
     netlist = (work / "cells" / "input_stage.spice").read_text()
     assert re.search(r"^XQ1 \S+ \S+ \S+ \S+ npn13G2 Nx=4$", netlist, re.M), netlist
-    assert re.search(r"^XM1 \S+ \S+ \S+ \S+ sg13_lv_nmos w=2u l=0.13u ng=2 m=1 rfmode=1$",
+    w, ng = COMMITTED["casc_w_um"], COMMITTED["casc_ng"]
+    assert re.search(rf"^XM1 \S+ \S+ \S+ \S+ sg13_lv_nmos w={w:g}u l=0.13u ng={ng} m=1 rfmode=1$",
                      netlist, re.M), netlist
 
 

@@ -43,7 +43,7 @@ def test_label_reader_finds_a_signal_label():
 # input_stage: the nets of every instance, in the kit symbols' pin order
 INPUT_STAGE = {
     "XQ1": "CP BP EP VSS", "XQ2": "CN BN EN VSS",
-    "XC1": "EP BN", "XC2": "EN BP",
+    "XC1": "EP BN", "XC2": "EN BP", "XC9": "EP EN",
     "XR1": "VB BP VSS", "XR2": "VB BN VSS",
     "XL1": "EP VSS EN VSS", "XL2": "CP VDD CN VSS",
     "XC3": "CP SP", "XC4": "CN SN", "XC5": "CP CN",

@@ -63,6 +63,8 @@ def test_committed_sizes_pass():
     ("c1_w_um", 100.5, "outside 1..100"),
     ("cc_l_um", 0.9, "outside 1..100"),
     ("ct_w_um", 0.99, "outside 1..100"),
+    ("ce_w_um", 100.01, "outside 1..100"),   # C9 just past either side
+    ("ce_l_um", 0.99, "outside 1..100"),
     # each coil just past the centre-tapped model's fitted range
     ("ld_w_um", 2.49, "outside 2.5..14"),
     ("lfc_w_um", 14.01, "outside 2.5..14"),
@@ -84,6 +86,7 @@ def test_size_past_limit_refused(key, value, says):
 def test_size_at_limit_accepted():
     s = sizes()
     s.update(casc_l_um=0.13, nx_p=10, nx_n=1, res_w_um=0.5, c1_w_um=100.0,
+             ce_w_um=100.0, ce_l_um=1.0,
              ld_w_um=2.5, lfc_w_um=14.0, lfs_s_um=2.0, la_s_um=8.0, ld_d_um=0.01, la_d_um=150.0)
     check_sizes(s)
 
@@ -135,7 +138,9 @@ def test_values_as_written():
     assert spice_value("ld_d_um", 60.0) == "60u"
     assert spice_value("nx_p", 4) == "4"
     assert spice_value("ld_turns", 2) == "2"
-    t = tcl_dict(sizes())
+    s = sizes()
+    s.update(casc_w_um=2.0, nx_n=4)
+    t = tcl_dict(s)
     assert t.startswith("dict create ") and " casc_w_um 2 " in t and " nx_n 4 " in t
     assert "standin" not in t and "ref_ma" not in t
 
@@ -354,9 +359,9 @@ def test_load_value_missing_in_file_refused(tmp_path):
         load_sizes(bad)
 
 
-def test_seed_says_what_replaces_it():
+def test_sizing_file_names_its_generator():
     head = (ROOT / "sizing" / "input_stage.toml").read_text().splitlines()[:2]
-    assert "seed" in head[0] and "`dibas size --stage input`" in " ".join(head)
+    assert "written by `dibas size --stage input`" in " ".join(head)
 
 
 # Each limit just past its edge on the other cell's keys: the limit follows the device.
@@ -413,7 +418,7 @@ def test_input_stage_holds_every_key():
     # The keys that the benches and DIBAS read; `dibas size --stage input` writes the same.
     s = sizes()
     coils = [f"{c}_{a}" for c in ("ld", "lfc", "lfs", "la") for a in ("w_um", "s_um", "d_um", "turns")]
-    caps = [f"{c}_{a}" for c in ("c1", "cc", "cf", "cg", "ct") for a in ("w_um", "l_um")]
+    caps = [f"{c}_{a}" for c in ("c1", "ce", "cc", "cf", "cg", "ct") for a in ("w_um", "l_um")]
     plain = {"nx_p", "nx_n", "res_w_um", "res_l_um", "casc_w_um", "casc_l_um", "casc_ng",
              *coils, *caps}
     assert set(sizing.size_keys(s)) == plain

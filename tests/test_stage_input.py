@@ -215,8 +215,9 @@ def test_gain_against_hand_calculation(sizes):
 
 
 def test_s11_against_the_sp_bench_at_tt(tmp_path, sizes):
-    """The predicted S11 over the band at tt against input_sp on the committed netlist, within
-    1.5 dB at its worst point and at 24 GHz (a reflection twice as large would read 6 dB off)."""
+    """The predicted S11 over the band at tt against input_sp on the committed netlist: within
+    1.5 dB at its worst point (a reflection twice as large would read 6 dB off), and at 24 GHz,
+    where the match is a deep null and dB says little, within 0.05 in |S11|."""
     sys.path.insert(0, str(ROOT / "tests"))
     from test_input_op import bench
     figures = bench(tmp_path, "sp", deck="input_sp")
@@ -224,7 +225,9 @@ def test_s11_against_the_sp_bench_at_tt(tmp_path, sizes):
                                                          "input_stage_params.spice"),
                                  kit.CORNERS["tt"])
     assert predicted["s11_max_db"] == pytest.approx(figures["s11_max_db"], abs=1.5)
-    assert predicted["s11_24_db"] == pytest.approx(figures["s11_24_db"], abs=1.5)
+    magnitude = lambda db: 10 ** (db / 20)
+    assert magnitude(predicted["s11_24_db"]) == pytest.approx(magnitude(figures["s11_24_db"]),
+                                                              abs=0.05)
 
 
 def test_params_file_gives_the_sizing(sizes):
@@ -255,3 +258,13 @@ def test_sizing_file_is_what_dibas_size_writes(sizes):
     text = SIZING.read_text()
     assert text.startswith("# input_stage sizes, written by `dibas size --stage input`")
     assert sizing.sizing_text(sizes, "dibas size --stage input") == text
+
+
+def test_sizing_file_is_fresh(tmp_path):
+    """A fresh `dibas size --stage input` writes the committed sizing file byte for byte (about
+    four minutes on one core): the file is generated and committed with its generator."""
+    out = tmp_path / "input_stage.toml"
+    r = run_dibas("size", "--stage", "input", "--out", str(out))
+    assert r.returncode == 0, r.stderr
+    assert out.read_text() == SIZING.read_text()
+    assert "dibas size: Lfc, Lfs:" in r.stdout and "(chosen)" in r.stdout

@@ -6,7 +6,7 @@ S {}
 E {}
 T {DIBAS input stage: common-base npn13G2 pair with capacitive cross-coupling, folded into LV NMOS common-gate cascodes} -290 -1200 0 0 0.3 0.3 {}
 T {M1 and M2 write rfmode=1 through their own format and lvs_format attributes,
-because the kit's symbol has no field for it.} -290 450 0 0 0.25 0.25 {}
+because the kit's symbol has no field for it.} -290 600 0 0 0.25 0.25 {}
 N -30 -1080 -220 -1080 {lab=OP}
 N 30 -1080 220 -1080 {lab=ON}
 N -220 -1080 -290 -1080 {lab=OP}
@@ -77,17 +77,22 @@ N -120 230 120 170 {lab=EP}
 N -120 170 120 230 {lab=EN}
 N 0 370 0 390 {lab=VSS}
 N 30 300 60 300 {lab=VSS}
+N -220 330 -220 470 {lab=EP}
+N 220 330 220 470 {lab=EN}
+N -220 470 -30 470 {lab=EP}
+N 220 470 30 470 {lab=EN}
 C {sg13g2_pr/npn13G2.sym} -200 60 0 1 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
 C {sg13g2_pr/npn13G2.sym} 200 60 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
-C {sg13g2_pr/cap_cmim.sym} 120 140 2 0 {name=C1 model=cap_cmim w=48.58u l=48.58u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -120 140 2 1 {name=C2 model=cap_cmim w=48.58u l=48.58u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 140 2 0 {name=C1 model=cap_cmim w=16.19u l=16.19u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -120 140 2 1 {name=C2 model=cap_cmim w=16.19u l=16.19u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 470 3 1 {name=C9 model=cap_cmim w=4.91u l=4.91u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -120 -30 0 1 {name=R1 w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 120 -30 0 0 {name=R2 w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/inductor3.sym} 0 330 3 0 {name=L1 w=4u s=3u d=65u nr_r=2 m=1 device=inductor3 spiceprefix=X}
+C {sg13g2_pr/inductor3.sym} 0 330 3 0 {name=L1 w=6u s=3u d=65u nr_r=2 m=1 device=inductor3 spiceprefix=X}
 C {sg13g2_pr/inductor3.sym} 0 -360 3 0 {name=L2 w=4u s=3u d=130u nr_r=2 m=1 device=inductor3 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -220 -470 2 1 {name=C3 model=cap_cmim w=14.82u l=14.82u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 220 -470 2 0 {name=C4 model=cap_cmim w=14.82u l=14.82u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 0 -220 3 1 {name=C5 model=cap_cmim w=3.32u l=3.32u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -220 3 1 {name=C5 model=cap_cmim w=3.31u l=3.31u m=1 spiceprefix=X}
 C {sg13g2_pr/inductor3.sym} 0 -580 3 0 {name=L3 w=4u s=3u d=130u nr_r=2 m=1 device=inductor3 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -760 0 1 {name=M1 l=0.13u w=6.49u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1" lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -760 0 0 {name=M2 l=0.13u w=6.49u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1" lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"}

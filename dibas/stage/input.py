@@ -11,12 +11,11 @@ with their own capacitance, and the stand-in for the second stage's input; gain,
 """
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
 from dibas import kit as kitmod
-from dibas.characterise.hbt import UNIT_UM2
 from dibas.coils import tapped
 from dibas.coils.model import metal_factor
 from dibas.coils.spiral import TappedSpiral
@@ -55,7 +54,7 @@ class Sizes:
     @classmethod
     def of(cls, s):
         plain = {k: v for k, v in s.items() if not isinstance(v, dict)}
-        need = ["nx_p", "nx_n", "c1_w_um", "c1_l_um", "res_w_um", "res_l_um", "cc_w_um",
+        need = ["nx_p", "nx_n", "c1_w_um", "c1_l_um", "ce_w_um", "ce_l_um", "res_w_um", "res_l_um", "cc_w_um",
                 "cc_l_um", "cf_w_um", "cf_l_um", "ct_w_um", "ct_l_um", "cg_w_um", "cg_l_um",
                 "casc_w_um", "casc_l_um", "casc_ng"]
         need += [f"{c}_{p}" for c in COILS for p in ("w_um", "s_um", "d_um", "turns")]
@@ -400,6 +399,7 @@ class Stage:
         add_hbt(n, b.n.hbt, "bn", "cn", "en", t, "Q2")
         n.capacitor("ep", "bn", c1)
         n.capacitor("en", "bp", c1)
+        n.capacitor("ep", "en", self.pas.cmim_ff(s["ce_w_um"], s["ce_l_um"]) * 1e-15)
         n.resistor("vb", "bp", r_base, t, "R1")
         n.resistor("vb", "bn", r_base, t, "R2")
         d = b.diode

@@ -61,6 +61,17 @@ def _rows(folder, device, cond, needed):
     return rows
 
 
+def rising_root(f, lo, hi, target, steps=60):
+    """The x in [lo, hi] where the rising function f reaches target (bisection); None when
+    target is outside f(lo) to f(hi)."""
+    if not f(lo) <= target <= f(hi):
+        return None
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if f(mid) < target else (lo, mid)
+    return (lo + hi) / 2
+
+
 def _between(grid, x, what):
     """Index i and weight t with x = grid[i] + t (grid[i+1] - grid[i]); grid ascending."""
     if not grid[0] - 1e-12 <= x <= grid[-1] + 1e-12:
@@ -143,14 +154,15 @@ class HbtTable:
         """The device whose VBE plus extra(device) equals vbe (bisection in ln jc): the base
         and emitter drops go in `extra`."""
         lo, hi = (math.log(x) for x in self.jc_range())
-        f = lambda u: self.at(math.exp(u), vce, nx).vbe_v + extra(self.at(math.exp(u), vce, nx))
-        if not f(lo) <= vbe <= f(hi):
+
+        def f(u):
+            hbt = self.at(math.exp(u), vce, nx)
+            return hbt.vbe_v + extra(hbt)
+        u = rising_root(f, lo, hi, vbe)
+        if u is None:
             raise PartError(f"dibas: VBE {vbe:.4f} V is outside the npn13G2 table at "
                             f"{self.cond.name}, VCE {vce:.3f} V")
-        for _ in range(60):
-            mid = (lo + hi) / 2
-            lo, hi = (mid, hi) if f(mid) < vbe else (lo, mid)
-        return self.at(math.exp((lo + hi) / 2), vce, nx)
+        return self.at(math.exp(u), vce, nx)
 
 
 @lru_cache(maxsize=64)
@@ -226,14 +238,12 @@ class MosTable:
         diode-connected replica) when vds is None. Bisection; the density rises with VGS."""
         grid = [r["vgs_v"] for r in self.by_vds[self.vdss[0]]]
         lo, hi = max(grid[0], 0.2 if vds is None else grid[0]), grid[-1]
-        f = lambda g: self.values(g, g if vds is None else vds)["id_ua_um"]
-        if not f(lo) <= id_ua_um <= f(hi):
+        vgs = rising_root(lambda g: self.values(g, g if vds is None else vds)["id_ua_um"],
+                          lo, hi, id_ua_um)
+        if vgs is None:
             raise PartError(f"dibas: {self.device} density {id_ua_um:.4g} uA/um is outside the "
                             f"table at {self.cond.name}")
-        for _ in range(60):
-            mid = (lo + hi) / 2
-            lo, hi = (mid, hi) if f(mid) < id_ua_um else (lo, mid)
-        return (lo + hi) / 2
+        return vgs
 
 
 @lru_cache(maxsize=64)

@@ -15,7 +15,6 @@ from dataclasses import dataclass
 import numpy as np
 
 from dibas import kit as kitmod
-from dibas.characterise.hbt import UNIT_UM2
 from dibas.coils import tapped
 from dibas.coils.model import SRF_RATIO, SRF_RATIO_TANK
 from dibas.coils.spiral import SpiralError, TappedSpiral
@@ -33,7 +32,7 @@ BYPASS_OHM = 5.0               # the two gate caps' reactance together
 CASCODE_MA = (0.3, 0.5, 0.7, 1.0, 1.5, 2.0)
 FINGER_UM = 1.0
 CAP_MIN_UM = 2.0
-C1_STEPS = (1.0, 1.5, 2.0, 2.5, 3.0)      # C1 over its least side, tried with each Ld
+CE_GRID_UM = (2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 15.0, 18.0, 22.0)   # C9's side
 BASE_FEED = (0.5, 10.0)        # rppd w, l: about 5 kohm, far above the base's RF impedance
 REFERENCE = (0.5, 10.0)        # the reference's rppd
 STANDIN = {"standin_r_ohm": 1000.0, "standin_c_ff": 40.0}
@@ -43,6 +42,7 @@ COIL_D = tuple(float(d) for d in range(30, 151, 5))
 
 SEED = {
     "nx_p": NX, "nx_n": NX, "c1_w_um": 20.0, "c1_l_um": 20.0,
+    "ce_w_um": CAP_MIN_UM, "ce_l_um": CAP_MIN_UM,
     "res_w_um": BASE_FEED[0], "res_l_um": BASE_FEED[1],
     "ld_w_um": 6.0, "ld_s_um": 2.5, "ld_d_um": 60.0, "ld_turns": 2,
     "lfc_w_um": 6.0, "lfc_s_um": 2.5, "lfc_d_um": 100.0, "lfc_turns": 2,
@@ -118,11 +118,11 @@ def pair_current(folder="tables"):
     cond = kitmod.CORNERS["tt"]
     hbts = parts.hbt_table(cond, folder)
     target = 1e3 / (2 * stage.Z0)
-    lo, hi = (math.log(x) for x in hbts.jc_range())
-    for _ in range(60):
-        mid = (lo + hi) / 2
-        lo, hi = (mid, hi) if hbts.at(math.exp(mid), cond.vdd, NX).gm_ms < target else (lo, mid)
-    return hbts.at(math.exp(lo), cond.vdd, NX)
+    u = parts.rising_root(lambda u: hbts.at(math.exp(u), cond.vdd, NX).gm_ms,
+                          *(math.log(x) for x in hbts.jc_range()), target)
+    if u is None:
+        raise Refused(f"no npn13G2 density at tt gives gm {target:g} mS at Nx {NX}")
+    return hbts.at(math.exp(u), cond.vdd, NX)
 
 
 def cap_side(pas, c_ff):
@@ -216,6 +216,19 @@ class Option:
     notes: list = None
 
 
+def best_tank(coils, count, c_dev_ff, k_tune, k_eval, pas):
+    """(Rp, added capacitance a side, coil) of the coil that gives the node the largest Rp at
+    slow_hot, `count` of it in parallel, with at least the least tuning cap (across the two
+    sides, so twice its value a side); None when no coil leaves room for that cap."""
+    least = 2 * pas.cmim_ff(CAP_MIN_UM, CAP_MIN_UM)
+    best = None
+    for c in coils:
+        r = tank([c] * count, c_dev_ff, k_tune, k_eval, least)
+        if r and (best is None or r[0] > best[0]):
+            best = (r[0], r[1], c)
+    return best
+
+
 def fold_capacitance_ff(st):
     """Per side at the fold node (collector and cascode source joined through Cc): the HBT's
     collector (C_out) and the cascode's source at 24 GHz, at tt."""
@@ -236,12 +249,7 @@ def size_tanks(sizes, folder, fold_coils, load_coils, log, fold="nmos"):
 
     # fold: NMOS, Lfc and Lfs alike in parallel through Cc; PMOS, Lfc alone; tuned with C5
     c_fold = fold_capacitance_ff(st)
-    best = None
-    for c in fold_coils:
-        r = tank([c, c] if fold == "nmos" else [c], c_fold, k_tt, k_hot,
-                 2 * pas.cmim_ff(CAP_MIN_UM, CAP_MIN_UM))
-        if r and (best is None or r[0] > best[0]):
-            best = (r[0], r[1], c)
+    best = best_tank(fold_coils, 2 if fold == "nmos" else 1, c_fold, k_tt, k_hot, pas)
     if best is None:
         raise Refused(f"fold node: {c_fold:.1f} fF per side leaves no drawable coil pair "
                       "that resonates at 24 GHz")
@@ -278,11 +286,7 @@ def _size_load(sizes, folder, load_coils, log, st, fold):
     pas = st.pas
     v = {}
     c_load = load_capacitance_ff(st)
-    best = None
-    for c in load_coils:
-        r = tank([c], c_load, k_tt, k_hot, 2 * pas.cmim_ff(CAP_MIN_UM, CAP_MIN_UM))
-        if r and (best is None or r[0] > best[0]):
-            best = (r[0], r[1], c)
+    best = best_tank(load_coils, 1, c_load, k_tt, k_hot, pas)
     if best is None:
         raise Refused(f"load node: {c_load:.1f} fF per side leaves no drawable coil that "
                       "resonates at 24 GHz")
@@ -341,39 +345,42 @@ def tune(sizes, folder, log, fold="nmos"):
 
 
 def size_ld(sizes, folder, ld_coils, log, fold="nmos"):
-    """The emitter coil, and C1 from its least size up, with the lowest S11 over the band at
-    tt (five band points): C1 adds to the emitter node's capacitance, which the coil's
-    self-resonance rule keeps small."""
+    """The emitter coil and C9 across the emitters, for the lowest S11 over the band at tt:
+    each coil with C9 on a grid (three band points), then C9 refined for the best coil (five
+    points). The coil's self-resonance rule keeps it small, so C9 brings the emitter node's
+    resonance down into the band."""
     tt = kitmod.CORNERS["tt"]
-    band = stage.BAND[::10]
-    least = sizes["c1_w_um"]
     coils = stage.coils_of(sizes)
     # Ld's few milliohms of DC resistance barely move the bias: one operating point serves
     bias = stage.Stage(sizes, tt, folder, fold=fold, coils=coils).bias
+
+    def worst(c, side, band):
+        trial = sizes.changed({"ld_w_um": c.spiral.w, "ld_s_um": c.spiral.s,
+                               "ld_d_um": c.spiral.d, "ld_turns": c.spiral.nr_r,
+                               "ce_w_um": side, "ce_l_um": side})
+        st = stage.Stage(trial, tt, folder, fold=fold, coils={**coils, "ld": c}, bias=bias)
+        return max(net.db20(st.s11(f)) for f in band), trial
+    coarse = (stage.BAND[0], stage.F0, stage.BAND[-1])
     best = None
-    for c1 in [least * x for x in C1_STEPS]:
-        c1 = math.ceil(c1 * 100) / 100
-        for c in ld_coils:
-            sp = c.spiral
-            trial = sizes.changed({"ld_w_um": sp.w, "ld_s_um": sp.s, "ld_d_um": sp.d,
-                                   "ld_turns": sp.nr_r, "c1_w_um": c1, "c1_l_um": c1})
-            try:
-                st = stage.Stage(trial, tt, folder, fold=fold, coils={**coils, "ld": c},
-                                 bias=bias)
-            except parts.PartError:
-                continue
-            s11 = max(net.db20(st.s11(f)) for f in band)
+    for c in ld_coils:
+        for side in CE_GRID_UM:
+            s11, _ = worst(c, side, coarse)
             if best is None or s11 < best[0]:
-                best = (s11, trial, c)
-    s11, trial, c = best
+                best = (s11, c, side)
+    _, c, side = best
+    band = stage.BAND[::10]
+    lo = max(CAP_MIN_UM, side / 1.5)
+    side = _golden(lambda x: -worst(c, x, band)[0], lo, side * 1.5)
+    side = max(CAP_MIN_UM, math.floor(side * 100) / 100)
+    s11, trial = worst(c, side, band)
     sp = c.spiral
     log.append(("Ld", f"w {sp.w:g} s {sp.s:g} d {sp.d:g} um, 2 turns, "
                 f"{c.l_ph('diff'):.0f} pH diff",
-                f"lowest S11 over 22-26 GHz at tt ({s11:.1f} dB) of the coils with SRF >= "
-                f"{SRF_RATIO:g} x 24 GHz, with C1 below"))
-    c1 = trial["c1_w_um"]
-    log.append(("C1, C2", f"{c1:g} x {c1:g} um",
-                f"from {least:g} um (the cross-coupling rule) up, for the same S11"))
+                f"lowest S11 over 22-26 GHz at tt ({s11:.1f} dB) with C9 below, of the coils "
+                f"with SRF >= {SRF_RATIO:g} x 24 GHz"))
+    pas = parts.passives(tt, folder)
+    log.append(("C9", f"{side:g} x {side:g} um ({pas.cmim_ff(side, side):.1f} fF across EP-EN)",
+                "tunes the emitter node into the band with Ld"))
     return trial
 
 
@@ -499,6 +506,7 @@ INSTANCES = [
     ("Q1", "npn13G2", {"Nx": "nx_p"}), ("Q2", "npn13G2", {"Nx": "nx_n"}),
     ("C1", "cap_cmim", {"w": "c1_w_um", "l": "c1_l_um"}),
     ("C2", "cap_cmim", {"w": "c1_w_um", "l": "c1_l_um"}),
+    ("C9", "cap_cmim", {"w": "ce_w_um", "l": "ce_l_um"}),
     ("R1", "rppd", {"w": "res_w_um", "l": "res_l_um"}),
     ("R2", "rppd", {"w": "res_w_um", "l": "res_l_um"}),
     ("L1", "inductor3", {"w": "ld_w_um", "s": "ld_s_um", "d": "ld_d_um", "nr_r": "ld_turns"}),
@@ -518,6 +526,7 @@ INSTANCES = [
 KEY_NOTES = {
     "nx_p": "Q1, the EP side input HBT; each side has its own Nx (quarter-area faults)",
     "nx_n": "Q2, the EN side input HBT", "c1_w_um": "C1, C2 cross-coupling",
+    "ce_w_um": "C9, emitter tuning across EP and EN",
     "res_w_um": "R1, R2 base feed from VB", "ld_w_um": "L1 (Ld), emitter coil, tap to VSS",
     "lfc_w_um": "L2 (Lfc), collector feed, tap to VDD",
     "lfs_w_um": "L3 (Lfs), cascode source return, tap to VSS",

@@ -4,6 +4,8 @@
 nx_p = 8            # Q1, the EP side input HBT
 nx_n = 2            # Q2, the EN side input HBT
 c1_w_um = 20.0      # C1, C2 cross-coupling
+ce_w_um = 6.0       # C9, emitter tuning across EP and EN
+ce_l_um = 6.0
 c1_l_um = 20.0
 res_w_um = 0.5      # R1, R2 base bias from VB
 res_l_um = 10.0
@@ -42,6 +44,7 @@ Q1 = { device = "npn13G2", Nx = "nx_p" }
 Q2 = { device = "npn13G2", Nx = "nx_n" }
 C1 = { device = "cap_cmim", w = "c1_w_um", l = "c1_l_um" }
 C2 = { device = "cap_cmim", w = "c1_w_um", l = "c1_l_um" }
+C9 = { device = "cap_cmim", w = "ce_w_um", l = "ce_l_um" }
 R1 = { device = "rppd", w = "res_w_um", l = "res_l_um" }
 R2 = { device = "rppd", w = "res_w_um", l = "res_l_um" }
 L1 = { device = "inductor3", w = "ld_w_um", s = "ld_s_um", d = "ld_d_um", nr_r = "ld_turns" }

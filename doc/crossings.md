@@ -28,13 +28,13 @@ Rows: vce_min_v (input_vce, min 0.25 V), vbc_max_v (input_vbc, max 0 V), vds_mar
 
 | crossing | vce_min_v | vbc_max_v | vds_margin_min_v | ic_p_ma | ic_n_ma | id_casc_ma | vgs_min_v |
 |---|---|---|---|---|---|---|---|
-| slow_cold_1v08 | 1.079 PASS | -0.2353 PASS | 0.6922 PASS | 0.1977 | 0.1967 | 0.7325 | 0.9051 |
-| slow_cold_1v32 | 1.319 PASS | -0.4752 PASS | 0.9257 PASS | 0.1998 | 0.1988 | 0.7647 | 0.905 |
-| fast_hot_1v08 | 1.078 PASS | -0.3982 PASS | 0.4154 PASS | 0.4046 | 0.4024 | 1.475 | 0.9238 |
-| passives_slow_m40 | 1.079 PASS | -0.2461 PASS | 0.7173 PASS | 0.2064 | 0.2053 | 0.7578 | 0.7892 |
-| passives_slow_125 | 1.077 PASS | -0.4051 PASS | 0.4881 PASS | 0.3297 | 0.3268 | 1.22 | 0.865 |
-| passives_fast_m40 | 1.079 PASS | -0.2311 PASS | 0.6497 PASS | 0.2417 | 0.2409 | 0.885 | 0.9434 |
-| passives_fast_125 | 1.079 PASS | -0.3823 PASS | 0.2899 PASS | 0.3606 | 0.359 | 1.43 | 1.084 |
+| slow_cold_1v08 | 1.079 PASS | -0.2353 PASS | 0.6922 PASS | 0.1984 | 0.1979 | 0.7325 | 0.9051 |
+| slow_cold_1v32 | 1.319 PASS | -0.4752 PASS | 0.9257 PASS | 0.2005 | 0.2 | 0.7647 | 0.905 |
+| fast_hot_1v08 | 1.079 PASS | -0.3982 PASS | 0.4154 PASS | 0.4063 | 0.4052 | 1.475 | 0.9238 |
+| passives_slow_m40 | 1.079 PASS | -0.2461 PASS | 0.7173 PASS | 0.2072 | 0.2067 | 0.7578 | 0.7892 |
+| passives_slow_125 | no result | | | | | | |
+| passives_fast_m40 | 1.08 PASS | -0.2311 PASS | 0.6497 PASS | 0.2422 | 0.2418 | 0.885 | 0.9434 |
+| passives_fast_125 | 1.079 PASS | -0.3824 PASS | 0.2899 PASS | 0.3617 | 0.361 | 1.43 | 1.084 |
 
 ## input_sp
 
@@ -42,18 +42,14 @@ Rows: s11_max_db (input_s11, max -10 dB).
 
 | crossing | s11_max_db | s11_24_db | gain_db |
 |---|---|---|---|
-| slow_cold_1v08 | -9.952 MISS | -13.46 | 11.51 |
-| slow_cold_1v32 | -9.951 MISS | -13.34 | 11.66 |
-| fast_hot_1v08 | -9.517 MISS | -12.12 | 12.27 |
-| passives_slow_m40 | -9.158 MISS | -11.83 | 12.3 |
-| passives_slow_125 | -9.259 MISS | -11.87 | 10.12 |
-| passives_fast_m40 | -10.16 PASS | -13.4 | 12.91 |
-| passives_fast_125 | -10.19 PASS | -13.81 | 11.02 |
+| slow_cold_1v08 | -17.12 PASS | -22.37 | 11.52 |
+| slow_cold_1v32 | -17.18 PASS | -22.92 | 11.68 |
+| fast_hot_1v08 | -15.89 PASS | -27.78 | 12.32 |
+| passives_slow_m40 | -18.38 PASS | -32.78 | 12.46 |
+| passives_slow_125 | -18.52 PASS | -27.36 | 10.33 |
+| passives_fast_m40 | -17.31 PASS | -40.73 | 12.82 |
+| passives_fast_125 | -17.27 PASS | -28.5 | 10.94 |
 
 ## Misses
 
-- input_s11: input_sp.s11_max_db = -9.952 dB at slow_cold_1v08, against max -10 dB.
-- input_s11: input_sp.s11_max_db = -9.951 dB at slow_cold_1v32, against max -10 dB.
-- input_s11: input_sp.s11_max_db = -9.517 dB at fast_hot_1v08, against max -10 dB.
-- input_s11: input_sp.s11_max_db = -9.158 dB at passives_slow_m40, against max -10 dB.
-- input_s11: input_sp.s11_max_db = -9.259 dB at passives_slow_125, against max -10 dB.
+- input_op at passives_slow_125 gave no result: build/crossings/passives_slow_125/input_op/input_op.sp: line 54 is not a result nor a known ngspice line: 'OSDI(debug) n.xdut.xr1.nr1: WARNING: V(i1,c) voltage is greater than specified'

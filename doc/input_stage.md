@@ -3,7 +3,8 @@
 The common-base input stage with capacitive cross-coupling of *Two 24 GHz Receiver Front-ends
 in 130-nm CMOS using SOP Technology*, Section II-A (Fig. 3a), ported to SG13G2 with its cascode
 folded. A common-base npn13G2 pair takes RF into its emitters, each emitter returns to VSS
-through the centre-tapped coil Ld, and C1 crosses from each emitter to the opposite base, so
+through the centre-tapped coil Ld, C9 across the emitters tunes that node into the band, and C1
+crosses from each emitter to the opposite base, so
 the base swings against the emitter and the input conductance is about 2 gm a side. Each
 collector is fed from VDD through the centre-tapped Lfc, and Cc carries the signal current to
 the source of a common-gate sg13_lv_nmos (rfmode=1) that returns to VSS through Lfs. The
@@ -35,22 +36,26 @@ doc/figures/input_stage_schematic.png`, 2026-12-23)
 | element | size | reason |
 |---|---|---|
 | Q1, Q2 | Nx 4, Ic 0.296 mA at tt | gm 10.0 mS = 1 / (2 x 50 ohm) from the table at tt, VCE 1.2 V; Nx 4 is the least that the quarter-area faults divide (1.16 mA/um^2, fT 78 GHz) |
-| C1, C2 | 48.58 x 48.58 um | at least 16.19 um (95 % of the opposite emitter's swing on the base), then grown with Ld for the lowest S11 |
+| C1, C2 | 16.19 x 16.19 um (395 fF) | puts 95 % of the opposite emitter's swing on the base (C_pi + C_mu 20.8 fF) |
 | R1, R2 | rppd 0.5 x 10 um | 5.2 kohm at tt, far above the base's RF impedance; its base-current drop is in the bias |
 | M1, M2 | w 6.49 um, 6 fingers, 1.0 mA at tt | the widest with fT >= 48 GHz at all 27 conditions, 1 % inside that limit |
 | C7, C8 | 20.98 x 20.98 um | 663 fF each, 5 ohm together at 24 GHz |
 | Lfc, Lfs | w 4, s 3, d 130 um, two turns, 1301 pH differential each | the largest tank Rp at slow_hot among the drawable coils with SRF >= 1.25 x 24 GHz: 1230 ohm a side |
 | C3, C4 (Cc) | 14.82 x 14.82 um (332 fF) | 10 % of the lesser of the cascode's 1 / (gm + gmb) (200 ohm) and Lfs's reactance (247 ohm a side) |
-| C5 | 3.32 x 3.32 um | tunes the fold node to 24 GHz at tt (greatest gain) |
+| C5 | 3.31 x 3.31 um | tunes the fold node to 24 GHz at tt (greatest gain) |
 | La | w 8, s 3, d 100 um, two turns, 863 pH differential | the largest tank Rp at slow_hot: 1786 ohm a side |
 | C6 | 2.07 x 2.07 um | tunes the load to 24 GHz at tt |
-| Ld | w 4, s 3, d 65 um, two turns, 557 pH differential | the lowest S11 over 22 to 26 GHz at tt among coils with SRF >= 2.5 x 24 GHz |
+| Ld | w 6, s 3, d 65 um, two turns, 535 pH differential | with C9, the lowest S11 over 22 to 26 GHz at tt (-19.3 dB) among coils with SRF >= 2.5 x 24 GHz |
+| C9 | 4.91 x 4.91 um (36.9 fF across EP-EN) | brings the emitter node's resonance into the band, which Ld's self-resonance rule keeps above it |
 
 The figure that sizes each tank is its parallel resistance at 24 GHz with the coils' own
 capacitance and losses in it, at slow_hot's metal and temperature. Larger coils give more Rp
 until their self-resonance reaches the rule, so the search ends on the largest coil whose
 resonance with the node's own capacitance (HBT collector, cascode source at 24 GHz) still
-needs some added capacitance, and C5 or C6 supplies it.
+needs some added capacitance, and C5 or C6 supplies it. The emitter node works the other way
+round: Ld's 2.5 x rule keeps it small, so its resonance with the pair sits above the band, and
+C9 brings it down. A first sizing without C9 (C1 grown instead, up to 48.6 um) missed
+`input_s11` by up to 0.6 dB at the corners; C9 took the worst to -15.2 dB.
 
 Every coil is a centre-tapped `inductor3` with its tap on VDD or VSS, and its subcircuit now
 carries its own capacitance (`doc/inductors.md`), so ngspice and DIBAS see the same coil.
@@ -63,17 +68,17 @@ the predicted NF at slow_hot:
 
 | option | NF at slow_hot (dB) | gain at slow_hot (dB) | outcome |
 |---|---|---|---|
-| NMOS fold, cascode 0.3 mA | 8.30 | 4.5 | ranked |
-| NMOS fold, 0.5 mA | 6.96 | 7.8 | ranked |
-| NMOS fold, 0.7 mA | 6.60 | 8.8 | ranked |
-| NMOS fold, 1.0 mA | 6.43 | 9.3 | chosen |
-| NMOS fold, 1.5 mA | 6.46 | 10.0 | ranked |
+| NMOS fold, cascode 0.3 mA | 8.13 | 4.4 | ranked |
+| NMOS fold, 0.5 mA | 6.65 | 7.8 | ranked |
+| NMOS fold, 0.7 mA | 6.23 | 8.8 | ranked |
+| NMOS fold, 1.0 mA | 6.01 | 9.4 | chosen |
+| NMOS fold, 1.5 mA | 6.03 | 10.1 | ranked |
 | NMOS fold, 2.0 mA | | | refused: fT 48.0 GHz at ss_125_1v08 once the coils were chosen |
-| PMOS fold, 0.3 to 2.0 mA | 5.67 to 6.65 if built | 8.2 to 10.9 | refused: the pmos reaches at most 31.6 GHz fT at slow_hot at any width |
+| PMOS fold, 0.3 to 2.0 mA | 5.19 to 6.42 if built | 8.0 to 10.9 | refused: the pmos reaches at most 31.6 GHz fT at slow_hot at any width |
 
 The PMOS fold needs one fold coil a side where the NMOS fold puts Lfc and Lfs in parallel, so
-its tank holds twice the Rp with the same coils, and DIBAS predicts it 0.7 dB better at
-slow_hot. It cannot meet the cascode's fT rule: sg13_lv_pmos peaks at 42.8 GHz at tt and
+its tank holds twice the Rp with the same coils, and DIBAS predicts it 0.5 to 0.8 dB better
+at slow_hot. It cannot meet the cascode's fT rule: sg13_lv_pmos peaks at 42.8 GHz at tt and
 31.7 GHz at slow_hot (`doc/characterisation.md`).
 
 ### The noise figure at slow_hot: first attempt
@@ -83,20 +88,23 @@ The specification's 5.5 dB is the LNA's, at the second stage's output. The secon
 slow_hot that allows the second stage an NF of about 6.8 dB. So the input stage's own row
 `input_nf` is 5.0 dB.
 
-The chosen stage reads 6.73 dB at slow_hot in ngspice (6.43 dB predicted), 1.7 dB over its
+The chosen stage reads 6.34 dB at slow_hot in ngspice (6.01 dB predicted), 1.3 dB over its
 share, so `input_nf` stands listed. DIBAS's breakdown of the stage's own noise at slow_hot:
-the input HBTs 42 %, La 20 %, Lfc and Lfs 19 %, the cascodes' drain noise 15 %, Ld 4 %. What
+the input HBTs 37 %, La 22 %, Lfc and Lfs 20 %, the cascodes' drain noise 17 %, Ld 4 %. What
 limits it is the cascode: the fT rule holds it at a gm/ID near 3 (VGS about 1.05 V at
 slow_hot), so its 1 / (gm + gmb) of about 200 ohm a side shares the signal with fold tanks of
 1.2 kohm a side, which is what the largest drawable coil pair gives; the stage's gain is then
 only 8.7 dB at slow_hot, and La's and the fold coils' noise weigh in against it.
 
 What DIBAS tried: the cascode's current from 0.3 to 2 mA with its width at the fT limit, the
-fold and load coils over w 4 to 14 um, s 2 and 3 um, d 30 to 150 um, the fold and load tuning
-caps, Ld with C1 up to three times its least size, and the PMOS fold. This is the first of the
-three recorded attempts that a row out of reach needs; the levers left are the bias law (a
-PTAT reference instead of delta-VBE over rppd) and a smaller gain spread, and the cascode's fT
-rule itself, which the PMOS fold and a wider NMOS would both need relaxed.
+fold and load coils over w 4 to 14 um, s 2 and 3 um, d 30 to 150 um, the fold, load and
+emitter tuning caps, and the PMOS fold. This is the first of the three recorded attempts that
+a row out of reach needs. Two levers were looked at with `dibas predict` only, on the chosen
+sizes: a PTAT bias (I x T / 300.15 K instead of the rppd law) gives 5.81 dB, 0.2 dB better;
+the stand-in's resistance (1, 2 or 5 kohm) moves the gain and not the NF, as it should for a
+noiseless load. The levers left for the next attempts are the bias law, a smaller gain spread,
+and the cascode's fT rule itself, which the PMOS fold and a wider NMOS would both need
+relaxed.
 
 ## Bias
 
@@ -136,17 +144,15 @@ Figures from `signoff run signoff/frontend_diff.toml --only spec` on the schemat
 
 | corner | s11_max_db | nf_db | gain_db | vce_min_v | vbc_max_v | vds_margin_min_v |
 |---|---|---|---|---|---|---|
-| tt | -9.76 | 4.18 | 12.09 | | | |
-| slow_hot | -9.90 | 6.73 | 8.71 | 1.078 | | 0.393 |
-| slow_cold | | 3.89 | 11.51 | | -0.235 | |
-| fast_cold | -9.38 | 2.83 | 13.70 | | | |
-| fast_hot | -9.95 | 4.67 | 12.43 | | | |
+| tt | -18.23 | 3.77 | 12.15 | 1.199 | -0.420 | 0.717 |
+| slow_hot | -16.24 | 6.34 | 8.78 | 1.078 | -0.390 | 0.393 |
+| slow_cold | -17.12 | 3.51 | 11.52 | 1.079 | -0.235 | 0.692 |
+| fast_cold | -15.24 | 2.49 | 13.77 | 1.320 | -0.482 | 0.920 |
+| fast_hot | -15.88 | 4.25 | 12.47 | 1.319 | -0.638 | 0.650 |
 
-(Each row's worst corner is filled; `build/signoff/frontend_diff/spec/values.csv` holds every
-figure.) `input_vce`, `input_vbc` and `input_vds_margin` hold at every corner. `input_s11`
-misses by 0.05 to 0.6 dB: the emitter node resonates above the band, since Ld is held to its
-2.5 x self-resonance rule, and DIBAS reads S11 0.2 to 0.7 dB better than ngspice. `input_nf`
-misses at slow_hot as above. Both stand in `signoff/pending`.
+Every row but `input_nf` holds at every corner on the schematic; `input_nf` misses at
+slow_hot as above and stands in `signoff/pending`, and every row stays open there until the
+layout is drawn and extracted.
 
 ## Prediction against ngspice
 
@@ -155,13 +161,16 @@ temperature and supply, ideal coils of Q 25 with 20 fF per nH, PTAT bias):
 
 | corner | gain DIBAS / ngspice (dB) | NF DIBAS / ngspice (dB) | bias error (%) | gain error, old way (dB) | NF error, old way (dB) | bias error, old way (%) |
 |---|---|---|---|---|---|---|
-| tt | 12.85 / 12.09 | 3.91 / 4.18 | 1.5 | 13.7 | 4.28 | 1.5 |
-| slow_hot | 9.33 / 8.71 | 6.43 / 6.73 | 2.3 | 11.0 | 3.18 | 21.9 |
-| slow_cold | 12.16 / 11.51 | 3.67 / 3.89 | 1.4 | 13.2 | 3.54 | 14.3 |
-| fast_cold | 14.74 / 13.70 | 2.57 / 2.83 | 0.9 | 15.3 | 4.56 | 11.0 |
-| fast_hot | 13.41 / 12.43 | 4.30 / 4.67 | 2.0 | 14.5 | 5.18 | 12.5 |
+| tt | 12.9 / 12.2 | 3.48 / 3.77 | 1.3 | 13.6 | 4.35 | 1.3 |
+| slow_hot | 9.38 / 8.78 | 6.01 / 6.34 | 2.0 | 10.8 | 3.23 | 21.4 |
+| slow_cold | 12.2 / 11.5 | 3.26 / 3.51 | 1.2 | 13.0 | 3.60 | 14.0 |
+| fast_cold | 14.8 / 13.8 | 2.21 / 2.49 | 0.9 | 15.1 | 4.58 | 10.9 |
+| fast_hot | 13.5 / 12.5 | 3.84 / 4.25 | 1.7 | 14.4 | 5.26 | 12.5 |
 
-All three prediction rows hold at every corner (at most 1.04 dB, 0.37 dB and 2.3 %). The old
+All three prediction rows hold at every corner (at most 1.03 dB, 0.41 dB and 1.95 %). DIBAS
+reads the gain 0.6 to 1.0 dB high and the NF 0.25 to 0.41 dB low everywhere, the same sign at
+every corner, which points at something the nodal model leaves out (the MOS's
+non-quasi-static cross terms are only quasi-static there) rather than at a table. The old
 way misses by 11 to 15 dB in gain: its coils have no self-capacitance to speak of, so the
 tanks it tunes resonate far from where the drawn coils do.
 
@@ -172,23 +181,28 @@ unchanged (the diode is fed `ref_ma` whatever the pair's Nx), same sizes, 2026-1
 
 | corner | design (dB) | Q1 at Nx 1 (dB) | both at Nx 1 (dB) |
 |---|---|---|---|
-| tt | -10.10 | -6.28 | -2.82 |
-| slow_hot | -10.42 | -6.09 | -2.92 |
-| fast_cold | -9.58 | -6.46 | -2.80 |
-| slow_cold | -10.33 | -6.05 | -2.66 |
-| fast_hot | -9.85 | -6.52 | -2.95 |
+| tt | -19.28 | -10.15 | -4.31 |
+| slow_hot | -15.52 | -9.79 | -4.49 |
+| fast_cold | -15.64 | -10.12 | -4.20 |
+| slow_cold | -16.52 | -10.05 | -4.22 |
+| fast_hot | -16.53 | -10.13 | -4.34 |
 
-Both faults would be caught by `s11` at every corner, with 3.6 dB of margin or more. The faults
-themselves are not built yet.
+The pair fault would be caught by `s11` at every corner with 5.5 dB to spare. The one-sided
+fault sits at the limit: -9.79 dB at slow_hot would be caught, but -10.05 to -10.15 dB at the
+other four corners would pass, as DR4 warned (the untouched side still matches). So
+`hbt_quarter_area` is expected to be caught at slow_hot only, on the schematic; the faults
+themselves are not built yet, and the expectation is to be held against the extracted stage.
 
 ## Crossings
 
 `make crossings` runs `input_op` and `input_sp` at the crossings that the five corners do not
-hold, outside CI, into `doc/crossings.md` (run 2026-12-23 on the sizes above). The headroom
-rows hold at all seven: the least VDS margin is 0.29 V with bcs resistors and ss MOS at
-125 C and 1.08 V, where the law pushes the cascode to 1.43 mA. `input_s11` misses at five of
-seven, worst -9.16 dB with wcs passives and ff transistors at -40 C, the same shortfall as at
-the corners (the emitter tank, above); it stands with `input_s11` in `signoff/pending`.
+hold, outside CI, into `doc/crossings.md` (run 2026-12-23 on the sizes above). Every figure
+passes where the run gives one: the least VDS margin is 0.29 V with bcs resistors and ss MOS at
+125 C and 1.08 V, where the law pushes the cascode to 1.43 mA, and S11 is -15.9 dB at worst.
+`input_op` gives no result with wcs passives and ff transistors at 125 C and 1.08 V: ngspice
+prints the rppd model's vmax warnings and "The temperature limiting function received NaN.",
+which the runner refuses to read past, while `input_sp` converges at the same crossing. It is
+listed in `signoff/pending` as a miss.
 
 ## RF devices and LVS
 
