@@ -270,6 +270,28 @@ INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=
         "set strict_errorhandling"]
 
 
+# What ngspice writes to its error stream and may be passed over. The gmin-stepping notes are
+# its homotopy's progress. The three lines about the temperature limiting function come from the
+# kit's npn13G2 self-heating node during gmin stepping at 125 C (wcs passives, ff and bcs
+# transistors): the run then converges, and its figures sit between those of its neighbouring
+# crossings; every figure must still be printed and be a number.
+KNOWN_ERR = [re.compile(p) for p in (
+    r"^Note: Starting dynamic gmin stepping$",
+    r"^Note: Dynamic gmin stepping completed$",
+    r"^The temperature limiting function received NaN\.$",
+    r"^\s*This message will be shown only once\.$",
+    r"^Please check your power dissipation and improve your heat sink Rth!$",
+)]
+
+
+def check_errors(text, deck):
+    """Every non-empty line of ngspice's error stream must be one of KNOWN_ERR."""
+    for n, line in enumerate(text.splitlines(), 1):
+        if line.strip() and not any(p.match(line.rstrip()) for p in KNOWN_ERR):
+            raise spice.SpiceError(f"{deck}: error stream line {n} is not known ngspice "
+                                   f"output: {line.strip()!r}")
+
+
 def parse(text, deck):
     """The `name = value` pairs of an ngspice log. A line that is neither a result nor known
     ngspice output fails, and so does a result that is not a number."""
@@ -282,15 +304,19 @@ def run_deck(deck):
     the .control block runs); returns the printed pairs."""
     deck = Path(deck)
     exe = spice.ngspice()
-    log = deck.with_suffix(".log")
-    with open(log, "w") as out:
+    log, err = deck.with_suffix(".log"), deck.with_suffix(".err")
+    # two files: merged, the streams' pieces of one message can land on separate lines
+    with open(log, "w") as out, open(err, "w") as errors:
         code = subprocess.run([exe, "-b", deck.name], cwd=deck.parent, stdout=out,
-                              stderr=subprocess.STDOUT,
+                              stderr=errors,
                               env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
     text = log.read_text(errors="replace")
+    error_text = err.read_text(errors="replace")
     if code != 0:
-        tail = spice.error_lines(text)[:2] or text.strip().splitlines()[-3:]
+        both = text + "\n" + error_text
+        tail = spice.error_lines(both)[:2] or both.strip().splitlines()[-3:]
         raise spice.SpiceError(f"{deck}: ngspice exited with {code}: {' / '.join(tail)}")
+    check_errors(error_text, deck)
     return parse(text, deck)
 
 

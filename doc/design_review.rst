@@ -127,15 +127,20 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
        half of Magic's capacitance.
      - medium
      - Winding, oxide-to-shield and lead capacitances of each spiral go into the
-       extracted netlist as ordinary capacitors; the inductor subcircuit keeps only L
-       and R.
+       extracted netlist as ordinary capacitors. The inductor subcircuits carry the same
+       capacitances for the schematic (switch ``caps=1``, the default, so a schematic
+       simulation sees the coil's own capacitance), and the extracted netlist sets
+       ``caps=0`` on each coil, so nothing is counted twice.
      - Cell ``spiral_la`` in ``signoff run`` (2026-12-22): its netlist from ``make
        extracted`` carries the winding and oxide capacitances as plain capacitors and holds
        65.27 fF of wiring against Magic's 51.49 fF (ratio 1.27; ``doc/inductors.md``), and
        pex passes. The model's capacitances are checked by ``tests/test_inductor.py``
        (Sakurai and Tamaru's expression evaluated step by step, self-resonance against the
        lumped formula), the wrapper
-       by ``tests/test_spiral_extract.py``. Not built yet: step 5 (whole extraction).
+       by ``tests/test_spiral_extract.py``, the switch by ``tests/test_coil_caps.py``; with it,
+       ``spiral_la`` and ``spiral_diff`` hold the same wiring capacitance as before (77.24 and
+       52.71 fF, ``signoff run --only drc,lvs,pex``, 2026-12-23). Not built yet: step 5
+       (whole extraction).
    * - DR10
      - A first-cut input current of 0.5 mA a side gives gm about 19 mS, an input resistance
        about 26 ohm and S11 about -10 dB at tt; the match needs about 0.26 mA, where Nx = 4

@@ -79,6 +79,21 @@ def test_parse_reads_values_and_known_lines():
     assert crossings.parse(text, "d.sp") == [("vce_min_v", 0.31), ("gain_db", -1.5)]
 
 
+def test_known_error_stream_lines_pass():
+    crossings.check_errors("Note: Starting dynamic gmin stepping\n"
+                           "The temperature limiting function received NaN.\n"
+                           "    This message will be shown only once.\n"
+                           "Please check your power dissipation and improve your heat sink "
+                           "Rth!\n\nNote: Dynamic gmin stepping completed\n", "d.sp")
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector vce", "Warning: singular matrix",
+                                  "The temperature limiting function received NaN"])
+def test_an_unknown_error_stream_line_fails(line):
+    with pytest.raises(spice.SpiceError, match="error stream line 2"):
+        crossings.check_errors(f"Note: Starting dynamic gmin stepping\n{line}\n", "d.sp")
+
+
 @pytest.mark.parametrize("line", ["gain_db = 12dB", "gain_db = nan", "gain_db =",
                                   "Node Voltage", "a line that ngspice never prints",
                                   "OSDI(debug) n.x1: WARNING: Ip1 current density is greater "

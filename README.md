@@ -59,9 +59,11 @@ tool yourself.
 
     make
 
-It takes about half a minute on an idle machine, the first run's `.venv` included, and about
-a minute more when `dibas inductors` (the spirals and their model) reruns, which it does when
-the coil code or a fit is newer than `models/inductors.spice` (a fresh clone may be). It writes
+It takes about half a minute on an idle machine, the first run's `.venv` included, about a
+minute more when `dibas inductors` (the spirals and their model) reruns, which it does when the
+coil code or a fit is newer than `models/inductors.spice`, and about four minutes more when
+`dibas size --stage input` reruns, which it does when the sizing code, the coil model or a
+device table is newer than `sizing/input_stage.toml` (a fresh clone may be either). It writes
 the netlists, draws the spiral cells' GDS, extracts them and runs `signoff run
 signoff/frontend_diff.toml`. The tools' own output goes to log files
 (`build/log/CELL.xschem.log`, and `build/log/CELL_core.extract.log` for the spiral cells), and

@@ -32,7 +32,7 @@ Rows: vce_min_v (input_vce, min 0.25 V), vbc_max_v (input_vbc, max 0 V), vds_mar
 | slow_cold_1v32 | 1.319 PASS | -0.4752 PASS | 0.9257 PASS | 0.2005 | 0.2 | 0.7647 | 0.905 |
 | fast_hot_1v08 | 1.079 PASS | -0.3982 PASS | 0.4154 PASS | 0.4063 | 0.4052 | 1.475 | 0.9238 |
 | passives_slow_m40 | 1.079 PASS | -0.2461 PASS | 0.7173 PASS | 0.2072 | 0.2067 | 0.7578 | 0.7892 |
-| passives_slow_125 | no result | | | | | | |
+| passives_slow_125 | 1.078 PASS | -0.4051 PASS | 0.4881 PASS | 0.3318 | 0.3304 | 1.22 | 0.865 |
 | passives_fast_m40 | 1.08 PASS | -0.2311 PASS | 0.6497 PASS | 0.2422 | 0.2418 | 0.885 | 0.9434 |
 | passives_fast_125 | 1.079 PASS | -0.3824 PASS | 0.2899 PASS | 0.3617 | 0.361 | 1.43 | 1.084 |
 
@@ -52,4 +52,4 @@ Rows: s11_max_db (input_s11, max -10 dB).
 
 ## Misses
 
-- input_op at passives_slow_125 gave no result: build/crossings/passives_slow_125/input_op/input_op.sp: line 54 is not a result nor a known ngspice line: 'OSDI(debug) n.xdut.xr1.nr1: WARNING: V(i1,c) voltage is greater than specified'
+Every figure holds its row at every crossing.

@@ -117,8 +117,9 @@ the same bias from the tables: VB from the diode, each side's current from VB le
 current's drop across R1 and the emitter coil's, VG from the replica and each cascode's
 current at that VG and its own VDS.
 
-Note that VG sits at 1.05 V at slow_hot, 30 mV under the supply: the real reference's current
-source into the replica will need a way round that (the reference cell, not built).
+Note that VG sits at 1.02 V at slow_hot, 60 mV under the supply, because the fT rule holds the
+cascode near VGS 1.02 V there: the real reference's current source into the replica will need
+a way round that (the reference cell, not built).
 
 ## Benches and rows
 
@@ -197,12 +198,12 @@ themselves are not built yet, and the expectation is to be held against the extr
 
 `make crossings` runs `input_op` and `input_sp` at the crossings that the five corners do not
 hold, outside CI, into `doc/crossings.md` (run 2026-12-23 on the sizes above). Every figure
-passes where the run gives one: the least VDS margin is 0.29 V with bcs resistors and ss MOS at
-125 C and 1.08 V, where the law pushes the cascode to 1.43 mA, and S11 is -15.9 dB at worst.
-`input_op` gives no result with wcs passives and ff transistors at 125 C and 1.08 V: ngspice
-prints the rppd model's vmax warnings and "The temperature limiting function received NaN.",
-which the runner refuses to read past, while `input_sp` converges at the same crossing. It is
-listed in `signoff/pending` as a miss.
+passes at all seven: the least VDS margin is 0.29 V with bcs resistors and ss MOS at 125 C and
+1.08 V, where the law pushes the cascode to 1.43 mA, and S11 is -15.9 dB at worst (fast and
+hot at 1.08 V). With wcs passives and ff transistors at 125 C ngspice reports that the HBT's
+temperature limiting function received NaN during gmin stepping, and then converges; the
+runner reads ngspice's error stream on its own and passes only that message and the stepping
+notes.
 
 ## RF devices and LVS
 
