@@ -262,7 +262,7 @@ def test_sizing_file_is_what_dibas_size_writes(sizes):
 
 def test_sizing_file_is_fresh(tmp_path):
     """A fresh `dibas size --stage input` writes the committed sizing file byte for byte (about
-    four minutes on one core): the file is generated and committed with its generator."""
+    two minutes on one core): the file is generated and committed with its generator."""
     out = tmp_path / "input_stage.toml"
     r = run_dibas("size", "--stage", "input", "--out", str(out))
     assert r.returncode == 0, r.stderr

@@ -30,6 +30,9 @@ LN_RATIO = math.log(8)
 COILS = ("ld", "lfc", "lfs", "la")
 IDEAL_Q = 25.0
 IDEAL_FF_PER_NH = 20.0
+BIAS_KEYS = ("ref_ma", "ref_nx", "casc_ma", "rep_w_um", "rep_ng", "ref_res_w_um",
+             "ref_res_l_um", "ref_res_tt_ohm")
+LOAD_KEYS = ("standin_r_ohm", "standin_c_ff")
 
 
 class StageError(SystemExit):
@@ -58,11 +61,8 @@ class Sizes:
                 "cc_l_um", "cf_w_um", "cf_l_um", "ct_w_um", "ct_l_um", "cg_w_um", "cg_l_um",
                 "casc_w_um", "casc_l_um", "casc_ng"]
         need += [f"{c}_{p}" for c in COILS for p in ("w_um", "s_um", "d_um", "turns")]
-        bias_need = ["ref_ma", "ref_nx", "casc_ma", "rep_w_um", "rep_ng", "ref_res_w_um",
-                     "ref_res_l_um", "ref_res_tt_ohm"]
-        load_need = ["standin_r_ohm", "standin_c_ff"]
-        for table, keys, where in ((plain, need, "sizes"), (s.get("bias", {}), bias_need, "[bias]"),
-                                   (s.get("load", {}), load_need, "[load]")):
+        for table, keys, where in ((plain, need, "sizes"), (s.get("bias", {}), BIAS_KEYS, "[bias]"),
+                                   (s.get("load", {}), LOAD_KEYS, "[load]")):
             missing = [k for k in keys if k not in table]
             if missing:
                 raise StageError(f"dibas: the input stage's sizing lacks {where} "
@@ -90,12 +90,9 @@ class Sizes:
                 found[m.group(1)] = float(m.group(2))
             except ValueError:
                 raise StageError(f"dibas: {path}:{n}: {m.group(2)!r} is not a number")
-        bias_keys = ("ref_ma", "ref_nx", "casc_ma", "rep_w_um", "rep_ng", "ref_res_w_um",
-                     "ref_res_l_um", "ref_res_tt_ohm")
-        load_keys = ("standin_r_ohm", "standin_c_ff")
-        plain = {k: v for k, v in found.items() if k not in bias_keys + load_keys}
-        return cls.of({**plain, "bias": {k: found[k] for k in bias_keys if k in found},
-                       "load": {k: found[k] for k in load_keys if k in found}})
+        plain = {k: v for k, v in found.items() if k not in BIAS_KEYS + LOAD_KEYS}
+        return cls.of({**plain, "bias": {k: found[k] for k in BIAS_KEYS if k in found},
+                       "load": {k: found[k] for k in LOAD_KEYS if k in found}})
 
     def __getitem__(self, key):
         return self.values[key]
@@ -315,7 +312,7 @@ def hbt_noise(h, y):
     return np.array([[s11, s12], [np.conj(s12), s22]])
 
 
-def add_hbt(network, h, b, c, e, temp_k, label):
+def add_hbt(network, h, b, c, e, label):
     y = hbt_y(h, network.f)
     ind = np.array([[y[0, 0], y[0, 1], -(y[0, 0] + y[0, 1])],
                     [y[1, 0], y[1, 1], -(y[1, 0] + y[1, 1])],
@@ -325,7 +322,7 @@ def add_hbt(network, h, b, c, e, temp_k, label):
     network.noise_currents([(b, e), (c, e)], hbt_noise(h, y), label)
 
 
-def add_mos(network, m, g, d, s, temp_k, tag):
+def add_mos(network, m, g, d, s, tag):
     """The MOS with its gate behind rg (noiseless here: the table's drain noise holds the gate
     resistance's), Cgs and Cgd, and each of source and drain given its own capacitance at
     24 GHz as the table reads it: the rest of that node's capacitance goes to ground, and may
@@ -395,8 +392,8 @@ class Stage:
         r_base = self.pas.resistor_ohm("rppd", s["res_w_um"], s["res_l_um"])
 
         # input pair, cross-coupling and base feed
-        add_hbt(n, b.p.hbt, "bp", "cp", "ep", t, "Q1")
-        add_hbt(n, b.n.hbt, "bn", "cn", "en", t, "Q2")
+        add_hbt(n, b.p.hbt, "bp", "cp", "ep", "Q1")
+        add_hbt(n, b.n.hbt, "bn", "cn", "en", "Q2")
         n.capacitor("ep", "bn", c1)
         n.capacitor("en", "bp", c1)
         n.capacitor("ep", "en", self.pas.cmim_ff(s["ce_w_um"], s["ce_l_um"]) * 1e-15)
@@ -427,8 +424,8 @@ class Stage:
         n.capacitor("op", "on", ct)
 
         # cascodes, their gate bypass and replica
-        add_mos(n, b.casc_p, "vg", "op", source_p, t, "m1")
-        add_mos(n, b.casc_n, "vg", "on", source_n, t, "m2")
+        add_mos(n, b.casc_p, "vg", "op", source_p, "m1")
+        add_mos(n, b.casc_n, "vg", "on", source_n, "m2")
         n.capacitor("vg", "0", 2 * cg)
         r = b.replica
         n.admittance("vg", "0", (r.gm_ms + r.gds_ms) * 1e-3

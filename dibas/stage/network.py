@@ -21,6 +21,7 @@ class Network:
         self.w = 2 * math.pi * f_hz
         self.names = {"0": 0}
         self.stamps = []
+        self._y = None           # the built matrix; every solve of the network shares it
         self.noise = []          # (injections as (into, out of), correlation, label)
 
     def node(self, name):
@@ -28,9 +29,13 @@ class Network:
             return 0
         return self.names.setdefault(name, len(self.names))
 
+    def _stamp(self, idx, y):
+        self.stamps.append((idx, y))
+        self._y = None
+
     def admittance(self, a, b, y):
         """y between nodes a and b."""
-        self.stamps.append(([self.node(a), self.node(b)], np.array([[y, -y], [-y, y]])))
+        self._stamp([self.node(a), self.node(b)], np.array([[y, -y], [-y, y]]))
 
     def resistor(self, a, b, ohm, temp_k=None, label=""):
         """A resistor; with temp_k its thermal noise 4 k T / R."""
@@ -46,7 +51,7 @@ class Network:
         may be among them). With temp_k it is passive at that temperature, and its noise is
         2 k T (Y + Y^H) (Twiss)."""
         idx = [self.node(n) for n in nodes]
-        self.stamps.append((idx, np.asarray(y, dtype=complex)))
+        self._stamp(idx, np.asarray(y, dtype=complex))
         if temp_k is not None:
             herm = 2 * K_B * temp_k * (y + np.conj(y).T)
             self.noise.append(([(n, "0") for n in nodes], herm, label))
@@ -56,20 +61,23 @@ class Network:
         op, on, ip, in_ = (self.node(n) for n in (out_p, out_n, in_p, in_n))
         y = np.zeros((4, 4), dtype=complex)
         y[0, 2], y[0, 3], y[1, 2], y[1, 3] = g, -g, -g, g
-        self.stamps.append(([op, on, ip, in_], y))
+        self._stamp([op, on, ip, in_], y)
 
     def noise_currents(self, pairs, corr, label=""):
         """Correlated noise currents, each flowing into its first node from its second."""
         self.noise.append((list(pairs), np.asarray(corr, dtype=complex), label))
 
     def build(self):
+        if self._y is not None:
+            return self._y
         n = len(self.names)
         y = np.zeros((n, n), dtype=complex)
         for idx, s in self.stamps:
             for i, a in enumerate(idx):
                 for j, b in enumerate(idx):
                     y[a, b] += s[i, j]
-        return y[1:, 1:]
+        self._y = y[1:, 1:]
+        return self._y
 
     def _vector(self, entries):
         v = np.zeros(len(self.names) - 1, dtype=complex)

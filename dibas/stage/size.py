@@ -39,6 +39,7 @@ STANDIN = {"standin_r_ohm": 1000.0, "standin_c_ff": 40.0}
 COIL_W = (4.0, 6.0, 8.0, 10.0, 12.0, 14.0)
 COIL_S = (2.0, 3.0)
 COIL_D = tuple(float(d) for d in range(30, 151, 5))
+WIDTHS = tuple(math.floor(w * 100) / 100 for w in np.geomspace(0.3, 20.0, 25))   # cascode, um
 
 SEED = {
     "nx_p": NX, "nx_n": NX, "c1_w_um": 20.0, "c1_l_um": 20.0,
@@ -89,17 +90,19 @@ def check_cascode(sizes, folder="tables", conditions=None, fold="nmos"):
     first miss."""
     conditions = conditions or kitmod.CONDITIONS
     coils = stage.coils_of(sizes)
+    biases = {}
     for cond in conditions:
         try:
-            b = stage.solve_bias(sizes, cond, folder, coils, fold=fold)
+            biases[cond] = stage.solve_bias(sizes, cond, folder, coils, fold=fold)
         except parts.PartError as e:
             raise Refused(f"no operating point at {cond.name}: {e}")
-        why = ft_refusal(b, sizes)
+        why = ft_refusal(biases[cond], sizes)
         if why:
             raise Refused(why)
     for name in SLOW:
-        why = headroom_refusal(stage.solve_bias(sizes, kitmod.CORNERS[name], folder, coils,
-                                                fold=fold), name, fold)
+        cond = kitmod.CORNERS[name]
+        b = biases.get(cond) or stage.solve_bias(sizes, cond, folder, coils, fold=fold)
+        why = headroom_refusal(b, name, fold)
         if why:
             raise Refused(why)
 
@@ -129,23 +132,25 @@ def cap_side(pas, c_ff):
     return max(CAP_MIN_UM, pas.cmim_side_um(c_ff))
 
 
-def cascode_width(sizes, folder="tables", fold="nmos"):
-    """The widest cascode (1 um fingers; one finger below 1 um) that has an operating point
-    and fT >= 48 GHz at every condition at the sizing's casc_ma: a log grid from 0.3 to 20 um,
-    then bisection up to the next grid width, to 1 %, and 1 % back. Too narrow, the replica needs a VGS above
-    the supply; too wide, fT falls."""
-    def trial(w):
-        ng = max(1, round(w / FINGER_UM))
-        return sizes.changed({"casc_w_um": w, "casc_ng": ng},
-                             {"rep_w_um": round(w / ng, 3), "rep_ng": 1})
+def with_cascode(sizes, w):
+    """The sizes with a cascode of width w in 1 um fingers (one finger below 1 um), and its
+    replica one of those fingers."""
+    ng = max(1, round(w / FINGER_UM))
+    return sizes.changed({"casc_w_um": w, "casc_ng": ng},
+                         {"rep_w_um": round(w / ng, 3), "rep_ng": 1})
 
+
+def cascode_width(sizes, folder="tables", fold="nmos"):
+    """The widest cascode that has an operating point and fT >= 48 GHz at every condition at
+    the sizing's casc_ma: WIDTHS, then bisection up to the next grid width, to 1 %, and 1 %
+    back. Too narrow, the replica needs a VGS above the supply; too wide, fT falls."""
     def ok(w):
         try:
-            check_cascode(trial(w), folder, fold=fold)
+            check_cascode(with_cascode(sizes, w), folder, fold=fold)
             return None
         except Refused as e:
             return f"w {w:g} um: {e}"
-    grid = [math.floor(w * 100) / 100 for w in np.geomspace(0.3, 20.0, 25)]
+    grid = WIDTHS
     results = [(w, ok(w)) for w in grid]
     feasible = [w for w, why in results if why is None]
     if not feasible:
@@ -176,10 +181,10 @@ def coils_in_range(ratio, what):
                     if tapped.in_range(sp):
                         continue
                     c = tapped.coil(sp)
-                except (SpiralError, ValueError):
+                    check_srf(c, ratio, what)
+                except (SpiralError, ValueError, Refused):
                     continue
-                if c.srf_ghz("diff") >= ratio * 24.0:
-                    out.append(c)
+                out.append(c)
     if not out:
         raise Refused(f"{what}: no drawable coil meets {ratio:g} x 24 GHz")
     return out
@@ -430,14 +435,11 @@ def size(folder="tables", cascode_ma=CASCODE_MA, coil_grid=None, folds=("nmos", 
 
 
 def best_ft_width(sizes, folder, fold):
-    """(the width of a log grid from 0.3 to 20 um whose least fT over the 27 conditions is
-    greatest, that fT, its condition), among widths with an operating point everywhere."""
+    """(the width of WIDTHS whose least fT over the 27 conditions is greatest, that fT, its
+    condition), among widths with an operating point everywhere."""
     best = None
-    for w in np.geomspace(0.3, 20.0, 25):
-        w = math.floor(w * 100) / 100
-        ng = max(1, round(w / FINGER_UM))
-        trial = sizes.changed({"casc_w_um": w, "casc_ng": ng},
-                              {"rep_w_um": round(w / ng, 3), "rep_ng": 1})
+    for w in WIDTHS:
+        trial = with_cascode(sizes, w)
         coils = stage.coils_of(trial)
         try:
             fts = [(min(b.casc_p.ft_ghz, b.casc_n.ft_ghz), c.name)
@@ -465,9 +467,7 @@ def _option(base, folder, fold, ma, fold_coils, ld_coils, pas):
         w, ft, where = best
         opt.refused = (f"fT at most {ft:.1f} GHz (at {where}, w {w:g} um), under "
                        f"{FT_MIN_GHZ:g} GHz at every width")
-        ng = max(1, round(w / FINGER_UM))
-        trial = trial.changed({"casc_w_um": w, "casc_ng": ng},
-                              {"rep_w_um": round(w / ng, 3), "rep_ng": 1})
+        trial = with_cascode(trial, w)
         try:
             trial = size_tanks(trial, folder, fold_coils, fold_coils, [], fold)
             trial = size_ld(trial, folder, ld_coils, [], fold)
@@ -476,9 +476,8 @@ def _option(base, folder, fold, ma, fold_coils, ld_coils, pas):
         except (Refused, parts.PartError):
             pass
         return opt
-    ng = max(1, round(w / FINGER_UM))
-    trial = trial.changed({"casc_w_um": w, "casc_ng": ng},
-                          {"rep_w_um": round(w / ng, 3), "rep_ng": 1})
+    trial = with_cascode(trial, w)
+    ng = int(trial["casc_ng"])
     cg = 1 / (2 * math.pi * stage.F0 * BYPASS_OHM) / 2 * 1e15
     cg_side = cap_side(pas, cg)
     trial = trial.changed({"cg_w_um": cg_side, "cg_l_um": cg_side})

@@ -61,7 +61,7 @@ tool yourself.
 
 It takes about half a minute on an idle machine, the first run's `.venv` included, about a
 minute more when `dibas inductors` (the spirals and their model) reruns, which it does when the
-coil code or a fit is newer than `models/inductors.spice`, and about four minutes more when
+coil code or a fit is newer than `models/inductors.spice`, and about two minutes more when
 `dibas size --stage input` reruns, which it does when the sizing code, the coil model or a
 device table is newer than `sizing/input_stage.toml` (a fresh clone may be either). It writes
 the netlists, draws the spiral cells' GDS, extracts them and runs `signoff run
@@ -114,7 +114,7 @@ cells in `tests/cases/`.
 | `cells/input_stage.spice` | xschem | the schematic |
 | `cells/input_stage_params.spice` | `dibas params` | `sizing/input_stage.toml` |
 | `models/inductors.spice`, `sizing/inductors.toml`, the coil table in `doc/inductors.md` | `dibas inductors` | `dibas/coils/` and `tables/coils/fit*.csv` (it reruns only when one of them changes; it solves its finalists, about a minute) |
-| `sizing/input_stage.toml` | `dibas size --stage input` (`make sizes`; about four minutes on one core) | `dibas/stage/`, the device tables and the coil model (it reruns only when one of them changes) |
+| `sizing/input_stage.toml` | `dibas size --stage input` (`make sizes`; about two minutes on one core) | `dibas/stage/`, the device tables and the coil model (it reruns only when one of them changes) |
 
 A clean `git status` after `make` means that they all still match their sources. If one of
 them shows as changed, a source changed, and the rewritten file belongs in the same commit.

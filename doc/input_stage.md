@@ -31,7 +31,7 @@ doc/figures/input_stage_schematic.png`, 2026-12-23)
 
 `dibas size --stage input` reads the device tables (`tables/`) and the coil model
 (`dibas/coils/`) and nothing else. Each choice is printed with its reason; the run of
-2026-12-23 (about four minutes on one core) gave:
+2026-12-23 (about two minutes on one core) gave:
 
 | element | size | reason |
 |---|---|---|
