@@ -415,7 +415,7 @@ prediction, schematics and benches, 5 whole layout, extraction and faults, 6 vie
      - Every bench and DIBAS use the reference's law for mirrored currents.
      - The input stage's three benches and ``dibas predict`` bias on VT ln 8 over the kit's
        rppd (``doc/input_stage.md``, Bias); ``tests/test_input_op.py::test_currents_follow_the_law``
-       at tt and 125 C (at slow_hot a listed miss: 0.15 % above the reference);
+       at tt and 125 C (at slow_hot a listed miss: 16 % under the law, past the case's 15 % floor);
        ``input_bias_prediction`` holds within 1.95 % at the five corners (2026-12-23). The reference cell: not built yet.
    * - DR26
      - The coils' sheet resistance sat at its 11 mohm/sq target at every corner: a coil set

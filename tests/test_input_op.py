@@ -344,9 +344,10 @@ def test_bench_vce_is_supply_less_coil_drops(tmp_path):
 @pytest.mark.parametrize("condition", [
     TT, kit.BY_NAME["tt_125_1v20"],
     pytest.param(kit.CORNERS["slow_hot"], marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: at slow_hot each side carries 0.3517 mA against ref_ma x law = 0.3512 mA "
-        "(0.15 % above): at VCE 1.08 V against the diode's 0.69 V, Early effect and self-heating "
-        "outweigh the base current's drop, so the case's 'below the reference' fails")))],
+        "listed miss: at slow_hot each side carries 0.2954 and 0.2944 mA against ref_ma x law "
+        "= 0.3517 mA, 16 % under the law and so past the case's 15 % floor: the base current "
+        "of 1.10 uA drops 6.4 mV across the 5.8 kohm rppd base feed, which the diode does "
+        "not have")))],
     ids=str)
 def test_currents_follow_the_law(tmp_path, condition):
     ratio = law_ratio(tmp_path, condition)

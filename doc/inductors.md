@@ -98,11 +98,12 @@ fit set's solves and within 0.80 % of the held-out ones, in R and in L
 (so LVS still reads them), with `l_lead` and `r_lead` for the leads outside the marker. The
 sheet resistance's default follows the resistor section in force, so no bench passes it:
 14.5 mohm/sq with res_wcs (the slow corners), 7.5 with res_bcs (the fast ones), 11 with res_typ
-(DR26); a crossing's resistor section sets it the same way. The model refuses a spiral outside
-the fitted range, and the sizing search refuses one whose branch differs from a fresh solve by
-more than 3 % in R or L at 22, 24 or 26 GHz, -40, 27 or 125 C and 7.5, 11 or 14.5 mohm/sq, or
-whose self-resonance is under 2.5 x 24 GHz. The 10 % rule between the closed forms and
-Greenhouse is gone.
+(DR26); a crossing's resistor section sets it the same way. DIBAS's Python model refuses a spiral
+outside the fitted range; the subcircuits do not check it and extrapolate without a message
+(inductor3 stops only on a turn count other than two). The sizing search refuses a spiral whose
+branch differs from a fresh solve by more than 3 % in R or L at 22, 24 or 26 GHz, -40, 27 or
+125 C and 7.5, 11 or 14.5 mohm/sq, or whose self-resonance is under 2.5 x 24 GHz. The 10 % rule
+between the closed forms and Greenhouse is gone.
 
 Checks (`tests/test_coil_fit.py`, `tests/test_inductor.py`, `tests/test_coil_corner.py`):
 the front-end's four coils against a fresh solve at all 27 of those points, and eight further
